@@ -1,0 +1,115 @@
+=====================
+BAYREX design review
+=====================
+
+1. Review table
+===============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below names the failing case, its
+severity, the fix taken into the design, and the bench or test that covers
+it. Entries DR-1 to DR-8 come from the first review of the plan; entries
+R2-1 to R2-4 come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 34 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - A 0.4 V to 0.6 V window on V_RF ranks the counts near 0.5 V, far
+       below the operating point, and locks one stage in the high range
+       (PCE ratio 0.52) and four in the low range (0.73).
+     - serious
+     - The comparators see k.V_RF from an EN-gated, capacitively
+       compensated res_xhigh_po divider, k = 0.9 in the low range and 0.8
+       in the high range. A count that cannot reach the window scores worst
+       and a tie goes to the larger count.
+     - lock_low, lock_high (every corner); divider bench
+   * - DR-2
+     - Stages 1 to 3, sized for the high range, put 0.6 to 0.84 pF on RF in
+       the low range, so the loaded Q of the pin sets the match loss.
+     - serious
+     - Match designed per range from the printed R_in and C_in, MIM bottom
+       plates and pin wiring carried as estimated loads. The split of
+       stages 1 to 3 into a small and a wide slice is not built yet.
+     - pce_low, pce_high (rin_kohm, cin_pf); sense
+   * - DR-3
+     - Whole-clock quantisation at both ends of a trial lets a count 13%
+       slower tie the best one (ratio 0.88).
+     - serious
+     - CMP_LO and CMP_HI are synchronised on both clock edges, so scores
+       have half-clock resolution.
+     - test_search.py (trials half a clock apart, both orders); lock rows
+   * - DR-4
+     - After a discharge undershoot the recharge eats the 64-clock trial
+       limit at ss_cold, so every trial scores worst.
+     - serious
+     - The 64-clock window counts from CMP_LO rising. Discharge (64 clocks)
+       and recharge (128 clocks) have limits of their own. Discharge
+       switches sized per range.
+     - test_search.py (each limit); lock rows at ss_cold
+   * - DR-5
+     - With CLK stopped, EN resets nothing, so an arbitrary code or a held
+       discharge survives.
+     - serious
+     - EN is an asynchronous reset of every flip-flop, released through a
+       synchroniser. DIS and the analog enable are gated with the raw EN.
+       Out-of-range codes decode to the range's largest count.
+     - test_search.py (reset with the clock stopped); clkstop
+   * - DR-6
+     - Nothing limits V_RF at 0 dBm with a light load, and it rises past
+       the 1.8 V devices' rating.
+     - serious
+     - bayrex_limit, a shunt from V_RF with its own detector.
+     - vmax (limiter_peak)
+   * - DR-7
+     - With VDD absent, the unpowered drivers close every tap and tie wells
+       to the dead rail, and RF power flows into the MCU rail.
+     - serious
+     - VMAX, the higher of VDD and V_RF, feeds the tap and park drivers,
+       which fall back to T6 closed and nothing parked.
+     - novdd
+   * - DR-8
+     - The whole-circuit lock runs do not fit the CI time.
+     - serious
+     - The whole-circuit run ends at LOCK, PCE comes from array-only runs,
+       and search_time and control_current are read from lock_low. The run
+       time is still over the CI aim (see the README).
+     - measured CPU times in the README
+   * - R2-1
+     - With the 200 kohm load connected, the best low-range count crosses
+       0.6 V to 0.9 V in about 70 clocks or never, so every trial times out
+       and six stages lock blind.
+     - serious
+     - Loads stay connected in the lock benches; k = 0.9 in the low range.
+       The lock benches print the number of trials that timed out, and the
+       project rows lock_low_timeouts and lock_high_timeouts fail when all
+       three do.
+     - lock_low, lock_high
+   * - R2-2
+     - The first trial can start before the comparators are awake and win
+       with a near-zero score.
+     - serious
+     - 128 settling clocks. DIS is cleared on the low level of CMP_LO. The
+       lock benches start V_RF above the window at tt and ff_hot and below
+       it at ss_cold.
+     - test_search.py; lock rows
+   * - R2-3
+     - With V_RF close to VDD both VMAX selectors are off and VMAX sags
+       under its load until wells are forward-biased.
+     - serious
+     - VMAX carries no static load: the limiter runs from V_RF and the
+       drivers are CMOS. A bench sweeps V_RF through VDD.
+     - vmax_track (vmax_tracking)
+   * - R2-4
+     - At 0 dBm a parked pump node swings about 3 V peak to peak, and the
+       voltage across 1.8 V devices exceeds their rating.
+     - serious
+     - Not fixed yet. The check of every device's terminal voltages at
+       0 dBm for every count is not built and stands in the pending list.
+     - pending
