@@ -64,8 +64,11 @@ def read_wrdata(path, names=None, singlescale=True):
             values.append(data[:, column + 1])
     if len(values) == 0:
         raise MeasureError(f"{path}: no vector columns")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    # ngspice repeats a time point at breakpoints, so only a step back is an error
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path}: time does not advance")
 
     if names is None:
         if header is not None:

@@ -18,6 +18,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -68,8 +70,10 @@ def run_deck(name, body):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b|simulation interrupted|aborted",
-                                           text, re.MULTILINE):
+    failed = re.search(r"^\s*(Error|error)\b|aborted|Timestep too small", text, re.MULTILINE)
+    # A 'stop when' breakpoint also reports the run as interrupted.
+    interrupted = "simulation interrupted" in text and "condition met" not in text
+    if result.returncode != 0 or failed or interrupted:
         raise BenchError(f"ngspice failed on {deck.name}; see {log.name}")
     return pathlib.Path(folder), text
 
@@ -213,6 +217,11 @@ def whole_circuit(settings, vdd, v_start, stop_us):
         f"+ [{' '.join(OUTPUTS)}] search",
         f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
     ]
+    lines += [
+        "* LOCK delayed by about 70 ns ends the run, so the code bits have settled",
+        "Rlate lock_a lock_late 100k",
+        "Clate lock_late 0 1p",
+    ]
     count = settings["counts"][0]
     conditions = [f"v(vrf)={v_start:.4f}"]
     for stage in range(1, count + 1):
@@ -225,13 +234,37 @@ def whole_circuit(settings, vdd, v_start, stop_us):
         "option xtrtol=7",
         "* Gear integration rides through the tap and park switching between trials",
         "option method=gear",
-        "stop when v(lock_a) > 0.9",
+        "stop when v(lock_late) > 0.9",
         f"tran 40p {stop_us}u 0 40p",
         "wrdata whole.txt v(lock_a) v(code0_a) v(code1_a) v(code2_a) i(Vdd) i(Vref) v(vrf)"
         " v(ena_a) v(cmplo_a) v(cmphi_a) v(disl_a) v(dish_a)",
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def reduce_whole(path, log, vdd):
+    """Print code, lock time, control current and trial scores; return the code."""
+    record = measure.read_wrdata(path, ["lock", "code0", "code1", "code2", "idd", "iref", "vrf",
+                                        "ena", "cmplo", "cmphi", "disl", "dish"])
+    t = record["t"]
+    if record["lock"][-1] < 0.9:
+        raise BenchError("LOCK did not rise within the run")
+    en_time = 200.5e-9
+    lock_time = measure.crossing_time(t, record["lock"], 0.9, "rising")
+    code = sum(2 ** bit for bit in range(3) if record[f"code{bit}"][-1] > vdd / 2)
+    during = (t >= en_time) & (t <= lock_time)
+    supply = -(record["idd"] + record["iref"])
+    charge = np.sum(0.5 * (supply[during][1:] + supply[during][:-1]) * np.diff(t[during]))
+    control = charge / (t[during][-1] - t[during][0])
+    print(f"code = {code}")
+    print(f"lock_us = {(lock_time - en_time) * 1e6:.4f}")
+    print(f"ictl_ua = {control * 1e6:.4f}")
+    for line in log.splitlines():
+        match = re.match(r"^\s*(score\d|timeouts)\s*=\s*(\d+)\s*$", line)
+        if match:
+            print(f"{match.group(1)} = {match.group(2)}")
+    return code
 
 
 def lock_bench(range_name):
@@ -243,27 +276,7 @@ def lock_bench(range_name):
     v_start = 0.2 if corner.startswith("ss") else 1.0
     print(f"vstart_v = {v_start}")
     folder, log = run_deck("whole", whole_circuit(settings, vdd, v_start, 30))
-    record = measure.read_wrdata(folder / "whole.txt",
-                                 ["lock", "code0", "code1", "code2", "idd", "iref", "vrf",
-                                  "ena", "cmplo", "cmphi", "disl", "dish"])
-    t = record["t"]
-    if record["lock"][-1] < 0.9:
-        raise BenchError("LOCK did not rise within the run")
-    en_time = 200.5e-9
-    lock_time = measure.crossing_time(t, record["lock"], 0.9, "rising")
-    code = sum(2 ** bit for bit in range(3) if record[f"code{bit}"][-1] > vdd / 2)
-    during = (t >= en_time) & (t <= lock_time)
-    supply = -(record["idd"] + record["iref"])
-    control = float(sum(0.5 * (supply[during][1:] + supply[during][:-1]) * (t[during][1:] - t[during][:-1]))
-                    / (t[during][-1] - t[during][0]))
-    print(f"code = {code}")
-    print(f"lock_us = {(lock_time - en_time) * 1e6:.4f}")
-    print(f"ictl_ua = {control * 1e6:.4f}")
-    for line in log.splitlines():
-        match = re.match(r"^\s*(score\d|timeouts)\s*=\s*(\d+)\s*$", line)
-        if match:
-            print(f"{match.group(1)} = {match.group(2)}")
-
+    code = reduce_whole(folder / "whole.txt", log, vdd)
     results, best = pce_sweep("pce", settings, vdd)
     if code not in results:
         raise BenchError(f"locked code {code} is outside the range's counts")

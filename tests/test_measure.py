@@ -163,7 +163,8 @@ def test_file_round_trip_both_layouts():
     ("", "fewer than two"),
     ("0 1.0\n1e-9 x\n", "not a number"),
     ("0 1.0 2.0\n1e-9 1.0\n", "columns"),
-    ("0 1.0\n0 1.0\n", "does not increase"),
+    ("1e-9 1.0\n0 1.0\n", "goes backwards"),
+    ("0 1.0\n0 1.0\n", "does not advance"),
     ("0 1.0\n1e-9 nan\n", "NaN"),
 ])
 def test_garbled_files_rejected(content, reason):
@@ -171,6 +172,13 @@ def test_garbled_files_rejected(content, reason):
     path.write_text(content)
     with pytest.raises(MeasureError, match=reason):
         measure.read_wrdata(path)
+
+
+def test_repeated_time_point_accepted():
+    path = case_file("breakpoint.txt")
+    path.write_text("0 0.0\n1e-9 1.0\n1e-9 1.0\n2e-9 2.0\n")
+    record = measure.read_wrdata(path, ["v"])
+    assert measure.crossing_time(record["t"], record["v"], 1.5, "rising") == pytest.approx(1.5e-9)
 
 
 def test_missing_file_rejected():
