@@ -89,7 +89,8 @@ R2-1 to R2-4 come from a second reading of the plan and the specification.
      - Loads stay connected in the lock benches; k = 0.9 in the low range.
        The lock benches print the number of trials that timed out, and the
        project rows lock_low_timeouts and lock_high_timeouts fail when all
-       three do.
+       three do. They fail today at every corner, because the rectifier
+       does not reach the window, and stay in the pending list.
      - lock_low, lock_high
    * - R2-2
      - The first trial can start before the comparators are awake and win
@@ -104,7 +105,9 @@ R2-1 to R2-4 come from a second reading of the plan and the specification.
        under its load until wells are forward-biased.
      - serious
      - VMAX carries no static load: the limiter runs from V_RF and the
-       drivers are CMOS. A bench sweeps V_RF through VDD.
+       drivers are CMOS. A bench sweeps V_RF through VDD. Leakage of the
+       parked stages and drivers still sags VMAX by 161 mV at ss_cold, so
+       the case stays open in the pending list.
      - vmax_track (vmax_tracking)
    * - R2-4
      - At 0 dBm a parked pump node swings about 3 V peak to peak, and the

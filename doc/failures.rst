@@ -72,3 +72,68 @@ open, tied to entries 1 and 5 (C_in of stages 1 to 3).
 With RF off and V_RF held at 1.2 V at ff_hot the schematic draws 1.5 uA at
 one stage and 150 to 240 nA at the other counts, against 100 nA. State:
 open; the path at one stage has not been traced yet.
+
+8. VMAX selectors: leakage against tracking (open at the corners)
+=================================================================
+
+With 8 um low-threshold selectors, VDD leaked 1.3 uA into V_RF at ff_hot once
+the search blocks were off (clkstop bench). Standard-threshold selectors cut
+that to 0.7 uA but let VMAX sag 450 mV at ff_hot and 400 mV at ss_cold while
+V_RF crossed VDD. Causes: the park pull-ups and the level shifters loaded
+VMAX with leakage, and near VDD = V_RF only subthreshold current feeds VMAX.
+Fixes taken: high-threshold park pull-ups, long level-shifter devices
+(385 nA down to 72 nA), and 4 um low-threshold selectors. State: VMAX
+tracks within 25 mV at tt and 4 mV at ff_hot, but sags 161 mV at ss_cold,
+and 453 nA still flows from VDD into V_RF at ff_hot. The fix left is a
+selector driven by a small always-on comparator of VDD and V_RF.
+
+9. Lock benches stopped at the switch between trials
+====================================================
+
+The first whole-circuit lock runs ended with 'timestep too small' at the
+first change of count (8.4 us), at the branch of a d_cosim output bridge.
+Cause: the ideal bridge outputs drove the level-shifter gates directly with
+0.3 ns edges. Fix: 1 kohm between each bridge output and the driver input,
+standing for the output resistance of the standard cell, 1 ns edges, and
+Gear integration in the whole-circuit run.
+
+10. Every trial times out, so the lock is blind (open)
+======================================================
+
+With the specified loads connected, V_RF settles at 0.2 V (low range, tt)
+and 0.49 V (high range, tt), below the window of 0.44 V to 0.67 V and 0.5 V
+to 0.75 V, so all three trials score worst and the tie rule locks the
+range's largest count. The PCE ratio is 1.0 wherever that count is also the
+best (every corner but ff_hot in the low range, where it is 0.898). Cause:
+the rectifier's PCE (entries 1, 5 and 6). State: open, shown by the rows
+lock_low_timeouts and lock_high_timeouts.
+
+11. Sensitivity current is negative (open)
+==========================================
+
+With V_RF held at 1.0 V and six stages, the array draws 20 nA (ss_cold) to
+820 nA (ff_hot) from V_RF at -17 dBm, and more at -17 dBm than at -20 dBm.
+Cause: reverse conduction of the compensated rectifier devices while their
+gates lag the pump node (entry 5), which grows with the RF swing. State:
+open.
+
+12. Back-feed into an unpowered VDD (open)
+==========================================
+
+With RF at 0 dBm and VDD at 0 V, 3.2 uA to 8.8 uA flows into the VDD pin
+(novdd bench). The drivers fall back as intended, so the path is through
+devices whose sources or wells sit on VDD: the VMAX selector and the
+VDD-domain discharge buffers are the suspects. State: open; the path has
+not been traced yet.
+
+13. Limiter idle current at ff_hot (open)
+=========================================
+
+The limiter holds V_RF between 1.67 V and 1.93 V at 0.5 mA and is stable
+at every corner, but draws 210 nA at 1.5 V and 12.7 nA at 1.2 V at ff_hot,
+against 50 nA and 5 nA. Cause: the diode-stack detector's trip point moves
+0.16 V over the corners, and a stack that meets both the clamp at ss_cold
+and the idle current at ff_hot needs a current ratio of 56 over that span
+where the best stacks give 52. A slower detector met the idle current but
+peaked at 2.08 V to 2.29 V and oscillated. State: open; the next attempt is
+a detector with a corner-stable reference.

@@ -33,14 +33,52 @@ whichever supply is up.
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own
-rows, with the figure of the run named beside it. All figures are from
-schematic simulations (`signoff sim signoff/bayrex.toml BENCH --corner C`)
-made while this version was designed; none is extracted, because the array is
-not drawn yet. The full sign-off run in CI prints every figure at every
-corner. A row marked pending stands in `signoff/pending` with its reason.
+The table below holds every row of the specification. A row marked pending
+stands in `signoff/pending` with its reason. Every figure is from the
+schematic (no layout is drawn yet), made by the CI run of this version
+(`bash .ci/run` in a clean clone, which ran `signoff run
+signoff/bayrex.toml` at tt, ss_cold and ff_hot and ended SIGNOFF OPEN). The
+worst corner is named, with the typical figure beside it where it differs.
 
-RESULTS_TABLE
+| Row | Limit | Figure (worst corner; tt) | State |
+|---|---|---|---|
+| sensitivity | at least 10 nA | -820 nA (ff_hot); -126 nA | pending |
+| pce_low | at least 12% | 0.17% (ss_cold); 0.49% | pending |
+| pce_high | at least 25% | 3.5% (ss_cold); 4.7% | pending |
+| leakage | at most 100 nA, ff_hot | 1083 nA | pending |
+| lock_low | ratio at least 0.90 | 0.898 (ff_hot); 1.0, locked blind | pending |
+| lock_high | ratio at least 0.90 | 0.957 (ff_hot); 1.0, locked blind | met |
+| lock_low_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five samples, locked blind | met |
+| lock_high_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five samples, locked blind | met |
+| search_time | at most 20 us, tt | 16.5 us | met |
+| control_current | at most 1.5 uA, tt | 0.76 uA | met |
+| bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us | met |
+| limiter_peak | at most 1.98 V | 1.67 V (tt) | met |
+| model_agreement | at most 3 pp | model not built | pending |
+| logic_bench, logic_reset | 0 | benches not built | pending |
+| flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
+| pce_high_stretch (stretch) | at least 35%, tt | 4.7% | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | -25 nA | not met |
+
+The project's own rows, from the design review and the block budgets, are
+given next.
+
+| Row | Limit | Figure (worst corner) | State |
+|---|---|---|---|
+| lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 at every corner | pending |
+| novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot) | pending |
+| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
+| clkstop_current | at most 50 nA | 453 nA (ff_hot) | pending |
+| vmax_tracking | at most 100 mV | 161 mV (ss_cold); 4 mV ff_hot | pending |
+| comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
+| divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90005, 0.80025 | met |
+| limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.668 V (ff_hot), 1.933 V (ss_cold) | met |
+| limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 210 nA, 12.7 nA (ff_hot) | pending |
+
+The lock rows hold only because every trial times out and the range's
+largest count happens to be the best one at most corners; the timeout rows
+show this. Design failures and their causes are kept in
+`doc/failures.rst`, and the review findings in `doc/design_review.rst`.
 
 ## 3. Using it
 
@@ -65,10 +103,36 @@ list) with
 
 ## 4. Bench run times
 
-Each bench's CPU time at one corner, measured with `signoff sim` on this
-machine (one ngspice thread per run), is given below.
+Each bench's run time at one corner, measured with `signoff sim` on this
+machine with one ngspice thread per run, is given below. The runs were
+nearly all CPU time.
 
-CPU_TABLE
+| Bench | Corner | Time of one run |
+|---|---|---|
+| sense, sense_m20 | tt | 100 s each |
+| pce_low | tt | 170 s (nine array runs) |
+| pce_high | tt | 190 s (nine array runs) |
+| leak | ff_hot | 31 s (six counts) |
+| lock_low | tt | about 33 min (30 min whole circuit to LOCK at 16.5 us, 3 min PCE runs) |
+| lock_high | tt | about 45 min, with eight runs sharing eight cores |
+| bias_start | tt | 7 s |
+| vmax | tt | 405 s |
+| novdd | tt | 272 s |
+| clkstop | tt | 28 s |
+| vmax_track | tt | 15 s |
+| comp | tt | 23 s |
+
+The whole circuit (about 190 transistors, the logic through d_cosim) runs at
+about 110 s of CPU per simulated microsecond with a 40 ps step. Every lock
+run lasts the full 128-clock recharge limit of each trial because no trial
+reaches the window, so a whole `signoff run` with its 16 lock runs (three
+corners and five mismatch samples for each range) took 91 minutes on eight
+cores in CI, far over the 30-minute aim and within the 120-minute limit.
+
+The PCE runs use a 20 ps step. One comparison at tt found that a 40 ps step
+moves PCE by 0.05 points in the high range (4.681% against 4.734%, three
+stages) and 0.002 points in the low range (0.4927% against 0.4950%, six
+stages), under the 0.2-point bound, so the whole-circuit runs use 40 ps.
 
 ## 5. Repository
 
