@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * The deck supplies Vdd. EN low: search blocks off, count held by the SEL and PARK levels that the
 * logic gives with EN low. The deck sets sel1..sel6 and park2..park6 (V);
-* the complements follow. With VDD absent the deck sets vdd_logic = 0.
+* the complements follow.
 Vref    vref   0      {vref}
 Vrange  range  0      {range_level}
 XANA rf vrf vdd 0 vref range 0 0 0

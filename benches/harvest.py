@@ -97,7 +97,7 @@ def array_circuit(settings, count, vdd, v_start):
         f".param rf_dbm = {settings['dbm']}",
         f".include {ROOT / 'benches' / settings['match']}",
         "Vpin rf pin 0",
-        "Vdd vdd 0 {vdd}".replace("{vdd}", str(vdd)),
+        f"Vdd vdd 0 {vdd}",
         "XARR pin vrf vmax 0 tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
         "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 bayrex_array",
         "XVMAX vdd vrf vmax 0 bayrex_vmax",

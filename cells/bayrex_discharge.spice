@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * bayrex_discharge.spice  V_RF discharge switches, one per range
 * ---------------------------------------------------------------------------
-* Each switch is sized so that V_RF falls no faster than about 0.7 V/us
-* against its range's storage capacitor, which keeps the undershoot under
-* 0.2 V for a comparator that answers within 0.3 us.
+* Each switch is sized for a fall of about 0.7 V/us against its range's
+* storage capacitor, to keep the undershoot under 0.2 V behind a comparator
+* that answers within 0.3 us. The undershoot has not been measured yet,
+* because no trial has reached the window.
 .subckt bayrex_discharge VRF DISL DISH VSS
 * low range: about 15 uA into 22 pF
 XML VRF DISL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -27,7 +27,7 @@ XN3   Q      DEF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 a
 + VDD VMAX VSS
 
 * ---------------------------------------------------------------- VDD-absent detector
-* long pull-up, well under 1 nA while VDD is present and VMAX is at most 0.36 V above it
+* long, weak pull-up: it fights the pull-down only while VMAX is above VDD
 XPD   NOVDD  VDD    VMAX   VMAX  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XND   NOVDD  VDD    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CND   NOVDD  VSS    2f

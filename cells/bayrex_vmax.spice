@@ -2,8 +2,9 @@
 * bayrex_vmax.spice  VMAX, the higher of VDD and VRF
 * ---------------------------------------------------------------------------
 * VMAX carries no static load (the limiter runs from VRF and the drivers are
-* CMOS), so with VDD and VRF equal the two selectors, both at Vsg = 0, still
-* hold VMAX within leakage of the higher supply.
+* CMOS), so with VDD and VRF equal only leakage must be carried by the two
+* selectors at Vsg = 0. In CI this held VMAX within 7 mV at tt and 4 mV at ff_hot,
+* but not at ss_cold (161 mV, vmax_track bench).
 .subckt bayrex_vmax VDD VRF VMAX VSS
 * low threshold, so that leakage alone holds VMAX up while VDD and V_RF are
 * within a threshold of each other

@@ -69,9 +69,13 @@ open, tied to entries 1 and 5 (C_in of stages 1 to 3).
 7. Array leakage at ff_hot (open)
 =================================
 
-With RF off and V_RF held at 1.2 V at ff_hot the schematic draws 1.5 uA at
-one stage and 150 to 240 nA at the other counts, against 100 nA. State:
-open; the path at one stage has not been traced yet.
+With RF off and V_RF held at 1.2 V at ff_hot, the first schematic drew
+1.5 uA at one stage and 150 to 240 nA at the other counts, against 100 nA.
+After the park pull-ups became high-threshold and the level shifters long
+(entry 8), the CI run measured 1083 nA, the worst of the six counts, in
+either direction. Cause: low-threshold pass devices in parked and open
+stages leak between VMAX, V_RF and ground. State: open; the paths have not
+been separated yet.
 
 8. VMAX selectors: leakage against tracking (open at the corners)
 =================================================================
@@ -83,7 +87,7 @@ V_RF crossed VDD. Causes: the park pull-ups and the level shifters loaded
 VMAX with leakage, and near VDD = V_RF only subthreshold current feeds VMAX.
 Fixes taken: high-threshold park pull-ups, long level-shifter devices
 (385 nA down to 72 nA), and 4 um low-threshold selectors. State: VMAX
-tracks within 25 mV at tt and 4 mV at ff_hot, but sags 161 mV at ss_cold,
+tracks within 7 mV at tt and 4 mV at ff_hot, but sags 161 mV at ss_cold,
 and 453 nA still flows from VDD into V_RF at ff_hot. The fix left is a
 selector driven by a small always-on comparator of VDD and V_RF.
 

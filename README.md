@@ -69,7 +69,7 @@ given next.
 | novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot) | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
 | clkstop_current | at most 50 nA | 453 nA (ff_hot) | pending |
-| vmax_tracking | at most 100 mV | 161 mV (ss_cold); 4 mV ff_hot | pending |
+| vmax_tracking | at most 100 mV | 161 mV (ss_cold); 7 mV | pending |
 | comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
 | divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90005, 0.80025 | met |
 | limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.668 V (ff_hot), 1.933 V (ss_cold) | met |
@@ -103,9 +103,10 @@ list) with
 
 ## 4. Bench run times
 
-Each bench's run time at one corner, measured with `signoff sim` on this
-machine with one ngspice thread per run, is given below. The runs were
-nearly all CPU time.
+Each bench's run time at one corner, measured on the schematic with
+`signoff sim` on this machine with one ngspice thread per run while the
+design was in progress, is given below. The runs were nearly all CPU time.
+The lock times come from the CI run.
 
 | Bench | Corner | Time of one run |
 |---|---|---|
@@ -129,7 +130,7 @@ reaches the window, so a whole `signoff run` with its 16 lock runs (three
 corners and five mismatch samples for each range) took 91 minutes on eight
 cores in CI, far over the 30-minute aim and within the 120-minute limit.
 
-The PCE runs use a 20 ps step. One comparison at tt found that a 40 ps step
+The PCE runs use a 20 ps step. One schematic comparison at tt found that a 40 ps step
 moves PCE by 0.05 points in the high range (4.681% against 4.734%, three
 stages) and 0.002 points in the low range (0.4927% against 0.4950%, six
 stages), under the 0.2-point bound, so the whole-circuit runs use 40 ps.
