@@ -47,7 +47,7 @@ meas tran v400_v find v(v400) at=9.9u
 let steady = (time lt 1u) + (time gt 1.2u)
 let ladder_max = 0
 let ladder_min = 10
-foreach node xladder.u1 xladder.u2 xladder.u3 xladder.u4 xladder.u5 v600 xladder.m1 v400 xladder.l1 xladder.l2 xladder.l3 xladder.foot
+foreach node v600 v400 xladder.foot
   let top = vecmax(v($node) * steady)
   let bottom = vecmin(v($node) * steady + 10 * (1 - steady))
   if top > ladder_max

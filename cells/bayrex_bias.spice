@@ -14,9 +14,9 @@ XMN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XMN2 PBIAS NBIAS SOURCE VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8x MN1 for 75 mV across R
 
 * degeneration, 1.4 Mohm
-XR1 SOURCE R1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
-XR2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
-XR3 R2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=64
+* One instance, because the kit's model costs the same simulation time at
+* any length.
+XR SOURCE VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=192
 
 * enable
 XMPI ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4            $ long for low leakage
