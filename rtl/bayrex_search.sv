@@ -13,6 +13,7 @@ module bayrex_search (
     output logic       lock,
     output logic [6:1] sel,
     output logic [6:2] park,
+    output logic [3:1] park_wide,
     output logic       dis_lo,
     output logic       dis_hi,
     output logic       ena
@@ -270,6 +271,7 @@ module bayrex_search (
   always_comb begin
     for (int k = 1; k <= 6; k++) sel[k] = code == 3'(k);
     for (int k = 2; k <= 6; k++) park[k] = 3'(k) > code;
+    for (int k = 1; k <= 3; k++) park_wide[k] = !(range_out && 3'(k) <= code);
   end
 
   assign lock   = en & lock_q;

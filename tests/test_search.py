@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests"
 COSIM_IMAGE = ROOT / "build" / "rtl" / "bayrex_cosim.vvp"
 BENCH = ROOT / "tests" / "cases" / "search_tb.sv"
+WRAPPER_BENCH = ROOT / "tests" / "cases" / "cosim_tb.sv"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 
 
@@ -46,13 +47,13 @@ def test_cosim_image_builds_once():
 
 
 # ---------------------------------------------------------------------------
-# Icarus testbench
+# Icarus testbenches
 # ---------------------------------------------------------------------------
-def test_search_bench():
+def run_icarus_bench(top, sources):
     BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "search_tb.vvp"
-    result = run(["iverilog", "-g2012", "-Wall", "-s", "search_tb", "-o", str(image),
-                  str(ROOT / "rtl" / "bayrex_search.sv"), str(BENCH)])
+    image = BUILD / f"{top}.vvp"
+    result = run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
+                  *[str(source) for source in sources]])
     assert result.returncode == 0, result.stderr
 
     result = run(["vvp", "-n", str(image)])
@@ -60,7 +61,7 @@ def test_search_bench():
     print(output)
     assert result.returncode == 0, result.stderr
 
-    summary = re.search(r"^search_tb: (\d+) checks, (\d+) failures$", output, re.M)
+    summary = re.search(rf"^{top}: (\d+) checks, (\d+) failures$", output, re.M)
     assert summary, "testbench ended without its summary"
     failed = [line for line in output.splitlines() if line.startswith("FAIL")]
     passed = [line for line in output.splitlines() if line.startswith("PASS")]
@@ -68,6 +69,20 @@ def test_search_bench():
 
     assert not failed and failures == 0, "\n".join(failed)
     assert checks == len(passed) > 0
+    return passed
+
+
+def test_search_bench():
+    passed = run_icarus_bench("search_tb", [ROOT / "rtl" / "bayrex_search.sv", BENCH])
+    wide = [line for line in passed if "wide" in line]
+    assert len(wide) >= 6, "the wide-slice checks did not run"
+
+
+def test_cosim_wrapper_bit_order():
+    passed = run_icarus_bench("cosim_tb", [ROOT / "rtl" / "bayrex_search.sv",
+                                           ROOT / "rtl" / "bayrex_cosim.sv", WRAPPER_BENCH])
+    # en low in both ranges, then every code
+    assert len(passed) == 8
 
 
 # ---------------------------------------------------------------------------
@@ -81,7 +96,7 @@ def test_cosim_smoke_locks_fastest_count():
 
     values = figures(output)
     for name in ("score6", "score5", "score4", "timeouts", "locked", "code",
-                 "lock_us", "ena_after_lock"):
+                 "lock_us", "ena_after_lock", "park_wide", "park_wide_inverse"):
         assert name in values, f"{name} missing from the ngspice log"
 
     # count 5 charges fastest on the deck's toy node
@@ -91,3 +106,7 @@ def test_cosim_smoke_locks_fastest_count():
     assert values["timeouts"] == 0
     assert 4.0 < values["lock_us"] < 14.0
     assert values["ena_after_lock"] == 0
+
+    # low range: every wide slice parked, complements low
+    assert values["park_wide"] == 7
+    assert values["park_wide_inverse"] == 0

@@ -35,6 +35,8 @@ Alo    [store] [cmp_lo] comp_lo
 Ahi    [store] [cmp_hi] comp_hi
 Aout   [sel6 sel5 sel4 dis_lo lock code2 code1 code0 ena]
 +      [sel6_a sel5_a sel4_a dis_a lock_a code2_a code1_a code0_a ena_a] pin_out
+Awide  [parkw3 parkw2 parkw1 parkwb3 parkwb2 parkwb1]
++      [parkw3_a parkw2_a parkw1_a parkwb3_a parkwb2_a parkwb1_a] pin_out
 
 .model pin_in  adc_bridge in_low=0.9 in_high=0.9
 .model comp_lo adc_bridge in_low=0.4 in_high=0.4 rise_delay=20n fall_delay=20n
@@ -44,12 +46,13 @@ Aout   [sel6 sel5 sel4 dis_lo lock code2 code1 code0 ena]
 * ---------------------------------------------------------------------------
 * Search logic
 * ---------------------------------------------------------------------------
-* d_cosim lists the most significant bit of each vector first. The
-* complements (parkb, selb) are left unconnected here.
+* d_cosim lists the vectors in port order, each with its most significant bit
+* first. The complements (parkb, selb) are left unconnected here.
 Asearch [cmp_hi cmp_lo range en clk]
 +       [parkb6 parkb5 parkb4 parkb3 parkb2 selb6 selb5 selb4 selb3 selb2 selb1
 +        ena dis_hi dis_lo park6 park5 park4 park3 park2
-+        sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0] search
++        sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0
++        parkwb3 parkwb2 parkwb1 parkw3 parkw2 parkw1] search
 .model search d_cosim simulation="ivlng" sim_args=["build/rtl/bayrex_cosim.vvp"]
 
 .control
@@ -62,13 +65,23 @@ meas tran bit1 find v(code1_a) at=13.9u
 meas tran bit0 find v(code0_a) at=13.9u
 meas tran ena_end find v(ena_a) at=13.9u
 meas tran lock_end find v(lock_a) at=13.9u
+meas tran wide3 find v(parkw3_a) at=13.9u
+meas tran wide2 find v(parkw2_a) at=13.9u
+meas tran wide1 find v(parkw1_a) at=13.9u
+meas tran wideb3 find v(parkwb3_a) at=13.9u
+meas tran wideb2 find v(parkwb2_a) at=13.9u
+meas tran wideb1 find v(parkwb1_a) at=13.9u
 let code = 4*(bit2 gt 0.9) + 2*(bit1 gt 0.9) + (bit0 gt 0.9)
 let lock_us = (lock_time - 100n)*1e6
 let ena_after_lock = ena_end gt 0.9
 let locked = lock_end gt 0.9
+let park_wide = 4*(wide3 gt 0.9) + 2*(wide2 gt 0.9) + (wide1 gt 0.9)
+let park_wide_inverse = 4*(wideb3 gt 0.9) + 2*(wideb2 gt 0.9) + (wideb1 gt 0.9)
 echo locked = $&locked
 echo code = $&code
 echo lock_us = $&lock_us
 echo ena_after_lock = $&ena_after_lock
+echo park_wide = $&park_wide
+echo park_wide_inverse = $&park_wide_inverse
 .endc
 .end

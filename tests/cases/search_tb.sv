@@ -34,6 +34,7 @@ module search_tb;
   logic       lock;
   logic [6:1] sel;
   logic [6:2] park;
+  logic [3:1] park_wide;
   logic       dis_lo;
   logic       dis_hi;
   logic       ena;
@@ -149,22 +150,38 @@ module search_tb;
   // Reduction XOR is X when any bit is X or Z. Used instead of $isunknown,
   // which gave wrong answers inside a function in this Icarus version.
   function automatic bit outputs_known();
-    return (^{code, lock, sel, park, dis_lo, dis_hi, ena}) !== 1'bx;
+    return (^{code, lock, sel, park, park_wide, dis_lo, dis_hi, ena}) !== 1'bx;
   endfunction
 
-  // sel and park must always match code
+  // sel, park and park_wide must always match code. Codes 1 to 3 belong to the
+  // high range only, so the code alone tells which range is in use.
   function automatic bit decode_consistent();
     logic [6:1] sel_expected;
     logic [6:2] park_expected;
+    logic [3:1] wide_expected;
     for (int k = 1; k <= 6; k++) sel_expected[k] = code == k;
     for (int k = 2; k <= 6; k++) park_expected[k] = k > code;
-    return sel === sel_expected && park === park_expected;
+    for (int k = 1; k <= 3; k++) wide_expected[k] = !(code <= 3 && k <= code);
+    return sel === sel_expected && park === park_expected && park_wide === wide_expected;
+  endfunction
+
+  // Wide slices parked, by code: only the high range runs them, up to the code
+  function automatic logic [3:1] wide_parked(input int count);
+    case (count)
+      1:       return 3'b110;
+      2:       return 3'b100;
+      3:       return 3'b000;
+      default: return 3'b111;
+    endcase
   endfunction
 
   int decode_errors;
+  int code_seen[1:6];
 
-  always @(negedge clk)
+  always @(negedge clk) begin
     if (!decode_consistent()) decode_errors = decode_errors + 1;
+    if (code >= 1 && code <= 6) code_seen[code] = code_seen[code] + 1;
+  end
 
   // ---------------------------------------------------------------------------
   // Search helpers
@@ -235,6 +252,8 @@ module search_tb;
     check(dut.timeouts == expect_timeouts, {name, " timeouts"}, detail);
     check(ena === 1'b0 && dis_lo === 1'b0 && dis_hi === 1'b0, {name, " analog off"},
           $sformatf("ena %b dis %b%b", ena, dis_hi, dis_lo));
+    check(park_wide === wide_parked(expect_code), {name, " wide slices"},
+          $sformatf("code %0d park_wide %b", code, park_wide));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -255,15 +274,16 @@ module search_tb;
     clock_running = 1'b0;
     #1;
     check(outputs_known() && code == 6 && sel == 6'b100000 && park == 5'b00000
-          && !lock && !ena && !dis_lo && !dis_hi,
+          && park_wide == 3'b111 && !lock && !ena && !dis_lo && !dis_hi,
           "reset before any clock, low range",
-          $sformatf("code %b lock %b sel %b park %b dis %b%b ena %b",
-                    code, lock, sel, park, dis_hi, dis_lo, ena));
+          $sformatf("code %b lock %b sel %b park %b park_wide %b dis %b%b ena %b",
+                    code, lock, sel, park, park_wide, dis_hi, dis_lo, ena));
     range_hi = 1'b1;
     #1;
-    check(outputs_known() && code == 3 && sel == 6'b000100 && park == 5'b11100,
+    check(outputs_known() && code == 3 && sel == 6'b000100 && park == 5'b11100
+          && park_wide == 3'b000,
           "reset before any clock, high range",
-          $sformatf("code %b sel %b park %b", code, sel, park));
+          $sformatf("code %b sel %b park %b park_wide %b", code, sel, park, park_wide));
     clock_running = 1'b1;
 
     // fastest count in each range
@@ -379,9 +399,19 @@ module search_tb;
         #1;
         if (code != 6 || !decode_consistent()) ok = 1'b0;
       end
+      check(ok, "invalid codes, low range", $sformatf("code %0d", code));
+
+      ok = 1'b1;
+      for (int k = 4; k <= 6; k++) begin
+        dut.code_q = 3'(k);
+        #1;
+        if (code != k || park_wide !== wide_parked(k)) ok = 1'b0;
+      end
+      check(ok, "every low-range code parks every wide slice",
+            $sformatf("code %0d park_wide %b", code, park_wide));
       dut.code_q = saved;
       #1;
-      check(ok && code == 5, "invalid codes, low range", $sformatf("code %0d", code));
+      check(code == 5, "low-range code restored", $sformatf("code %0d", code));
 
       set_rates(40, 70, 90, 0, 0, 0);
       start_search(1'b1, TOP);
@@ -393,9 +423,19 @@ module search_tb;
         #1;
         if (code != 3 || !decode_consistent()) ok = 1'b0;
       end
+      check(ok, "invalid codes, high range", $sformatf("code %0d", code));
+
+      ok = 1'b1;
+      for (int k = 1; k <= 3; k++) begin
+        dut.code_q = 3'(k);
+        #1;
+        if (code != k || park_wide !== wide_parked(k)) ok = 1'b0;
+      end
+      check(ok, "every high-range code runs wide slices up to the code",
+            $sformatf("code %0d park_wide %b", code, park_wide));
       dut.code_q = saved;
       #1;
-      check(ok && code == 1, "invalid codes, high range", $sformatf("code %0d", code));
+      check(code == 1, "high-range code restored", $sformatf("code %0d", code));
     end
 
     // en low with the clock stopped, in the middle of a discharge
@@ -410,16 +450,23 @@ module search_tb;
     level = TOP;
     en = 1'b0;
     #0.5;
-    check(outputs_known() && !lock && !ena && !dis_lo && !dis_hi && code == 6,
+    check(outputs_known() && !lock && !ena && !dis_lo && !dis_hi && code == 6
+          && park_wide == 3'b111,
           "en low with clock stopped",
-          $sformatf("code %b lock %b dis %b%b ena %b", code, lock, dis_hi, dis_lo, ena));
+          $sformatf("code %b lock %b dis %b%b ena %b park_wide %b",
+                    code, lock, dis_hi, dis_lo, ena, park_wide));
     check(dut.en_sync === 1'b0 && dut.discharge_request === 1'b0 && dut.lock_q === 1'b0
           && dut.code_q === 3'd0 && dut.timer === 8'd0,
           "en low clears the flip-flops", "state left behind");
     range_hi = 1'b1;
     #0.5;
-    check(outputs_known() && code == 3 && sel == 6'b000100, "raw range with en low",
-          $sformatf("code %0d", code));
+    check(outputs_known() && code == 3 && sel == 6'b000100 && park_wide == 3'b000,
+          "raw range with en low", $sformatf("code %0d park_wide %b", code, park_wide));
+    range_hi = 1'b0;
+    #0.5;
+    check(outputs_known() && code == 6 && park_wide == 3'b111,
+          "raw range back to low with en low",
+          $sformatf("code %0d park_wide %b", code, park_wide));
     clock_running = 1'b1;
 
     // en low after lock, clock stopped
@@ -429,16 +476,24 @@ module search_tb;
     @(negedge clk);
     clock_running = 1'b0;
     #10;
+    check(code == 1 && park_wide == 3'b110, "wide slices before en falls",
+          $sformatf("code %0d park_wide %b", code, park_wide));
     en = 1'b0;
     #0.5;
-    check(outputs_known() && !lock && !ena && code == 3, "en low after lock",
-          $sformatf("code %0d lock %b ena %b", code, lock, ena));
+    check(outputs_known() && !lock && !ena && code == 3 && park_wide == 3'b000,
+          "en low after lock",
+          $sformatf("code %0d lock %b ena %b park_wide %b", code, lock, ena, park_wide));
     clock_running = 1'b1;
 
     check(late_releases == 0, "discharge released by cmp_lo at once",
           $sformatf("%0d late releases", late_releases));
-    check(decode_errors == 0, "sel and park match code",
+    check(decode_errors == 0, "sel, park and park_wide match code",
           $sformatf("%0d mismatches", decode_errors));
+    check(code_seen[1] > 0 && code_seen[2] > 0 && code_seen[3] > 0
+          && code_seen[4] > 0 && code_seen[5] > 0 && code_seen[6] > 0,
+          "every code decoded while running",
+          $sformatf("clocks at codes 1 to 6: %0d %0d %0d %0d %0d %0d", code_seen[1],
+                    code_seen[2], code_seen[3], code_seen[4], code_seen[5], code_seen[6]));
 
     $display("search_tb: %0d checks, %0d failures", checks, failures);
     $finish;
