@@ -15,6 +15,7 @@ Cstore  vrf    0      22p
 XANA rf vrf vdd 0 vref range_a ena_a disl_a dish_a
 + sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a selb1_a selb2_a selb3_a selb4_a selb5_a selb6_a
 + park2_a park3_a park4_a park5_a park6_a parkb2_a parkb3_a parkb4_a parkb5_a parkb6_a
++ parkw1_a parkw2_a parkw3_a parkwb1_a parkwb2_a parkwb3_a
 + cmplo_a cmphi_a bayrex_analog
 
 * ---------------------------------------------------------------- logic pins
@@ -31,9 +32,11 @@ Crange  range_a 0     5f
 
 Ain [clk_a en_a range_a cmplo_a cmphi_a] [clk en range cmplo cmphi] pin_in
 Aout [parkb6 parkb5 parkb4 parkb3 parkb2 selb6 selb5 selb4 selb3 selb2 selb1 ena dish disl park6
-+ park5 park4 park3 park2 sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0]
++ park5 park4 park3 park2 sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0
++ parkwb3 parkwb2 parkwb1 parkw3 parkw2 parkw1]
 + [parkb6_d parkb5_d parkb4_d parkb3_d parkb2_d selb6_d selb5_d selb4_d selb3_d selb2_d selb1_d ena_d dish_d disl_d park6_d
-+ park5_d park4_d park3_d park2_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d lock_d code2_d code1_d code0_d] pin_out
++ park5_d park4_d park3_d park2_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d lock_d code2_d code1_d code0_d
++ parkwb3_d parkwb2_d parkwb1_d parkw3_d parkw2_d parkw1_d] pin_out
 * standard-cell output resistance between the bridges and the drivers
 Rparkb6 parkb6_d parkb6_a 1k
 Rparkb5 parkb5_d parkb5_a 1k
@@ -64,11 +67,18 @@ Rlock   lock_d lock_a 1k
 Rcode2  code2_d code2_a 1k
 Rcode1  code1_d code1_a 1k
 Rcode0  code0_d code0_a 1k
+Rparkwb3 parkwb3_d parkwb3_a 1k
+Rparkwb2 parkwb2_d parkwb2_a 1k
+Rparkwb1 parkwb1_d parkwb1_a 1k
+Rparkw3 parkw3_d parkw3_a 1k
+Rparkw2 parkw2_d parkw2_a 1k
+Rparkw1 parkw1_d parkw1_a 1k
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model pin_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 Asearch [cmphi cmplo range en clk]
 + [parkb6 parkb5 parkb4 parkb3 parkb2 selb6 selb5 selb4 selb3 selb2 selb1 ena dish disl park6
-+ park5 park4 park3 park2 sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0] search
++ park5 park4 park3 park2 sel6 sel5 sel4 sel3 sel2 sel1 lock code2 code1 code0
++ parkwb3 parkwb2 parkwb1 parkw3 parkw2 parkw1] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bayrex_cosim.vvp"]
 
 .control

@@ -11,7 +11,7 @@ Vref    vref   0      pwl(0 0 1u 0 1.5u {vref} 2u {vref})
 Vrange  range  0      0
 XANA rf vrf vdd 0 vref range 0 0 0
 + 0 0 0 0 0 logic 0 logic logic logic logic logic
-+ 0 0 0 0 0 logic logic logic logic logic cmplo cmphi bayrex_analog
++ 0 0 0 0 0 logic logic logic logic logic logic logic logic 0 0 0 cmplo cmphi bayrex_analog
 
 * logic outputs with EN low once VDD is up: six stages, nothing parked
 Vlogic  logic  0      pwl(0 0 1u 0 1.5u {vdd} 2u {vdd})

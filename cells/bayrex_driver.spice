@@ -4,7 +4,7 @@
 * Inputs are VDD-domain logic in both polarities. Tap and park lines swing to
 * VMAX so that they can hold any stage node off. With VDD absent every input
 * reads 0 and NOVDD forces the shifters to their fallback state: T6 closed,
-* nothing parked.
+* nothing parked, every wide slice running.
 
 * ---------------------------------------------------------------- level shifter
 * Q follows A. DEF pulls Q low while VDD is absent. The pull-downs are five
@@ -25,6 +25,7 @@ XN3   Q      DEF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 a
 + TN1 TN2 TN3 TN4 TN5 TN6 TP1 TP2 TP3 TP4 TP5 TP6
 + PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6
 + VDD VMAX VSS
++ PARKW1 PARKW2 PARKW3 PARKWB1 PARKWB2 PARKWB3 PW1 PW2 PW3 PWB1 PWB2 PWB3
 
 * ---------------------------------------------------------------- VDD-absent detector
 * long, weak pull-up: it fights the pull-down only while VMAX is above VDD
@@ -47,6 +48,11 @@ XLP3  PARK3 PARKB3 PK3 PKB3 NOVDD VMAX VSS bayrex_driver_shift
 XLP4  PARK4 PARKB4 PK4 PKB4 NOVDD VMAX VSS bayrex_driver_shift
 XLP5  PARK5 PARKB5 PK5 PKB5 NOVDD VMAX VSS bayrex_driver_shift
 XLP6  PARK6 PARKB6 PK6 PKB6 NOVDD VMAX VSS bayrex_driver_shift
+
+* ---------------------------------------------------------------- wide-slice park lines
+XLW1  PARKW1 PARKWB1 PW1 PWB1 NOVDD VMAX VSS bayrex_driver_shift
+XLW2  PARKW2 PARKWB2 PW2 PWB2 NOVDD VMAX VSS bayrex_driver_shift
+XLW3  PARKW3 PARKWB3 PW3 PWB3 NOVDD VMAX VSS bayrex_driver_shift
 
 * ---------------------------------------------------------------- discharge
 XPL1  DISLB  DISLI  VDD    VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
