@@ -5,7 +5,7 @@
 * Stage 1 is never parked, so its park inputs are tied inactive here.
 .subckt bayrex_array RF VRF VMAX VSS
 + TN1 TN2 TN3 TN4 TN5 TN6 TP1 TP2 TP3 TP4 TP5 TP6
-+ PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6
++ PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6 PW1 PW2 PW3 PWB1 PWB2 PWB3
 
 * ---------------------------------------------------------------- high-range stages
 * 0.29 mA average is about 1.5 mA peak through each pass device; 16 um
