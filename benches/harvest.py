@@ -28,11 +28,12 @@ from bayrex.measure import MeasureError  # noqa: E402
 
 F_RF = 900e6
 
-# d_cosim output vector, most significant bit first
+# d_cosim output vectors in port order, most significant bit first
 OUTPUTS = (["parkb6", "parkb5", "parkb4", "parkb3", "parkb2",
             "selb6", "selb5", "selb4", "selb3", "selb2", "selb1",
             "ena", "dish", "disl", "park6", "park5", "park4", "park3", "park2",
-            "sel6", "sel5", "sel4", "sel3", "sel2", "sel1", "lock", "code2", "code1", "code0"])
+            "sel6", "sel5", "sel4", "sel3", "sel2", "sel1", "lock", "code2", "code1", "code0",
+            "parkwb3", "parkwb2", "parkwb1", "parkw3", "parkw2", "parkw1"])
 CLOCK_NS = 31.25
 
 # ---------------------------------------------------------------- ranges
@@ -88,6 +89,11 @@ def control_sources(count, vdd):
         level = vdd if stage > count else 0
         lines.append(f"Vpark{stage} park{stage} 0 {level}")
         lines.append(f"Vparkb{stage} parkb{stage} 0 {vdd - level}")
+    # wide slices run in the high range only, up to the count
+    for stage in range(1, 4):
+        level = 0 if stage <= count <= 3 else vdd
+        lines.append(f"Vparkw{stage} parkw{stage} 0 {level}")
+        lines.append(f"Vparkwb{stage} parkwb{stage} 0 {vdd - level}")
     return lines
 
 
@@ -99,14 +105,15 @@ def array_circuit(settings, count, vdd, v_start):
         "Vpin rf pin 0",
         f"Vdd vdd 0 {vdd}",
         "XARR pin vrf vmax 0 tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
-        "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 bayrex_array",
+        "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_array",
         "XVMAX vdd vrf vmax 0 bayrex_vmax",
         "XLIM vrf 0 bayrex_limit",
         "XDIS vrf disl dish 0 bayrex_discharge",
         "XDRV sel1 sel2 sel3 sel4 sel5 sel6 selb1 selb2 selb3 selb4 selb5 selb6",
         "+ park2 park3 park4 park5 park6 parkb2 parkb3 parkb4 parkb5 parkb6 0 0 disl dish",
         "+ tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
-        "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 vdd vmax 0 bayrex_driver",
+        "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 vdd vmax 0",
+        "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_driver",
         f"Cstore vrf 0 {settings['c_store']}",
         f"Rload vrf vload {settings['load']}",
         "Vload vload 0 0",
@@ -193,6 +200,7 @@ def whole_circuit(settings, vdd, v_start, stop_us):
         "XANA rf vrf vdd 0 vref range_a ena_a disl_a dish_a",
         "+ sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a selb1_a selb2_a selb3_a selb4_a selb5_a selb6_a",
         "+ park2_a park3_a park4_a park5_a park6_a parkb2_a parkb3_a parkb4_a parkb5_a parkb6_a",
+        "+ parkw1_a parkw2_a parkw3_a parkwb1_a parkwb2_a parkwb3_a",
         "+ cmplo_a cmphi_a bayrex_analog",
         f"Cstore vrf 0 {settings['c_store']}",
         f"Rload vrf 0 {settings['load']}",
