@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# harvest.py  PCE and whole-circuit lock benches
+# harvest.py  PCE benches and the shared deck runner
 # ---------------------------------------------------------------------------
 """Command benches for signoff.
 
     python3 benches/harvest.py pce low|high
-    python3 benches/harvest.py lock low|high
 
 Decks are written into $SIGNOFF_DIR with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST included, run with ngspice in batch mode, and reduced
-with bayrex.measure. Every figure is printed as 'name = value'.
+with bayrex.measure. Every figure is printed as 'name = value'. The
+whole-circuit benches in whole.py use the same runner and PCE sweep.
 """
 
 import os
@@ -18,8 +18,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -27,14 +25,6 @@ from bayrex import measure  # noqa: E402
 from bayrex.measure import MeasureError  # noqa: E402
 
 F_RF = 900e6
-
-# d_cosim output vectors in port order, most significant bit first
-OUTPUTS = (["parkb6", "parkb5", "parkb4", "parkb3", "parkb2",
-            "selb6", "selb5", "selb4", "selb3", "selb2", "selb1",
-            "ena", "dish", "disl", "park6", "park5", "park4", "park3", "park2",
-            "sel6", "sel5", "sel4", "sel3", "sel2", "sel1", "lock", "code2", "code1", "code0",
-            "parkwb3", "parkwb2", "parkwb1", "parkw3", "parkw2", "parkw1"])
-CLOCK_NS = 31.25
 
 # ---------------------------------------------------------------- ranges
 RANGES = {
@@ -182,126 +172,14 @@ def pce_sweep(name, settings, vdd):
     return results, best
 
 
-# ---------------------------------------------------------------- whole circuit
-def whole_circuit(settings, vdd, v_start, stop_us):
-    clock = CLOCK_NS
-    vvp = ROOT / "build" / "rtl" / "bayrex_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is missing; run make cosim")
-    range_level = vdd if settings["range_pin"] else 0
-    lines = [
-        f".param rf_dbm = {settings['dbm']}",
-        f".include {ROOT / 'benches' / settings['match']}",
-        f"Vdd vdds 0 {vdd}",
-        "Rdd vdds vdd 0.5",
-        "Cdd vdd 0 20p",
-        "Vref vrefs 0 {vref}",
-        "Rref vrefs vref 1k",
-        "XANA rf vrf vdd 0 vref range_a ena_a disl_a dish_a",
-        "+ sel1_a sel2_a sel3_a sel4_a sel5_a sel6_a selb1_a selb2_a selb3_a selb4_a selb5_a selb6_a",
-        "+ park2_a park3_a park4_a park5_a park6_a parkb2_a parkb3_a parkb4_a parkb5_a parkb6_a",
-        "+ parkw1_a parkw2_a parkw3_a parkwb1_a parkwb2_a parkwb3_a",
-        "+ cmplo_a cmphi_a bayrex_analog",
-        f"Cstore vrf 0 {settings['c_store']}",
-        f"Rload vrf 0 {settings['load']}",
-        "* logic pins through 1 kohm with 1 ns edges",
-        f"Vclk clks 0 pulse(0 {vdd} 0 1n 1n {clock / 2 - 1}n {clock}n)",
-        "Rclk clks clk_a 1k",
-        f"Ven ens 0 pwl(0 0 200n 0 201n {vdd})",
-        "Ren ens en_a 1k",
-        f"Vrange ranges 0 {range_level}",
-        "Rrange ranges range_a 1k",
-        "Cpins clk_a 0 5f",
-        "Cpins2 en_a 0 5f",
-        "Cpins3 range_a 0 5f",
-        "Ain [clk_a en_a range_a cmplo_a cmphi_a] [clk en range cmplo cmphi] pin_in",
-        f"Aout [{' '.join(OUTPUTS)}]",
-        f"+ [{' '.join(name + '_d' for name in OUTPUTS)}] pin_out",
-        f".model pin_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
-        f".model pin_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n",
-        "* standard-cell output resistance between the bridges and the drivers",
-        *[f"R{name} {name}_d {name}_a 1k" for name in OUTPUTS],
-        "Asearch [cmphi cmplo range en clk]",
-        f"+ [{' '.join(OUTPUTS)}] search",
-        f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
-    ]
-    lines += [
-        "* LOCK delayed by about 70 ns ends the run, so the code bits have settled",
-        "Rlate lock_a lock_late 100k",
-        "Clate lock_late 0 1p",
-    ]
-    count = settings["counts"][0]
-    conditions = [f"v(vrf)={v_start:.4f}"]
-    for stage in range(1, count + 1):
-        conditions.append(f"v(xana.xarray.out{stage})={v_start * stage / count:.4f}")
-    lines.append(".ic " + " ".join(conditions))
-    lines += [
-        ".control", "set num_threads=1", "set wr_singlescale",
-        "* XSPICE devices cut trtol to 1 by default; 7 is the analog default and",
-        "* halves the run, while breakpoints still mark every digital event",
-        "option xtrtol=7",
-        "* Gear integration rides through the tap and park switching between trials",
-        "option method=gear",
-        "stop when v(lock_late) > 0.9",
-        f"tran 40p {stop_us}u 0 40p",
-        "wrdata whole.txt v(lock_a) v(code0_a) v(code1_a) v(code2_a) i(Vdd) i(Vref) v(vrf)"
-        " v(ena_a) v(cmplo_a) v(cmphi_a) v(disl_a) v(dish_a)",
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def reduce_whole(path, log, vdd):
-    """Print code, lock time, control current and trial scores; return the code."""
-    record = measure.read_wrdata(path, ["lock", "code0", "code1", "code2", "idd", "iref", "vrf",
-                                        "ena", "cmplo", "cmphi", "disl", "dish"])
-    t = record["t"]
-    if record["lock"][-1] < 0.9:
-        raise BenchError("LOCK did not rise within the run")
-    en_time = 200.5e-9
-    lock_time = measure.crossing_time(t, record["lock"], 0.9, "rising")
-    code = sum(2 ** bit for bit in range(3) if record[f"code{bit}"][-1] > vdd / 2)
-    during = (t >= en_time) & (t <= lock_time)
-    supply = -(record["idd"] + record["iref"])
-    charge = np.sum(0.5 * (supply[during][1:] + supply[during][:-1]) * np.diff(t[during]))
-    control = charge / (t[during][-1] - t[during][0])
-    print(f"code = {code}")
-    print(f"lock_us = {(lock_time - en_time) * 1e6:.4f}")
-    print(f"ictl_ua = {control * 1e6:.4f}")
-    for line in log.splitlines():
-        match = re.match(r"^\s*(score\d|timeouts)\s*=\s*(\d+)\s*$", line)
-        if match:
-            print(f"{match.group(1)} = {match.group(2)}")
-    return code
-
-
-def lock_bench(range_name):
-    settings = RANGES[range_name]
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    _, _, _, vdd = environment()
-
-    # Storage node starts above the window at tt and ff_hot and below it at ss_cold.
-    v_start = 0.2 if corner.startswith("ss") else 1.0
-    print(f"vstart_v = {v_start}")
-    folder, log = run_deck("whole", whole_circuit(settings, vdd, v_start, 30))
-    code = reduce_whole(folder / "whole.txt", log, vdd)
-    results, best = pce_sweep("pce", settings, vdd)
-    if code not in results:
-        raise BenchError(f"locked code {code} is outside the range's counts")
-    print(f"pce_ratio = {results[code][0] / results[best][0]:.4f}")
-
-
 # ---------------------------------------------------------------- entry
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("pce", "lock") or argv[2] not in RANGES:
-        print("usage: harvest.py pce|lock low|high", file=sys.stderr)
+    if len(argv) != 3 or argv[1] != "pce" or argv[2] not in RANGES:
+        print("usage: harvest.py pce low|high", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "pce":
-            _, _, _, vdd = environment()
-            pce_sweep("pce", RANGES[argv[2]], vdd)
-        else:
-            lock_bench(argv[2])
+        _, _, _, vdd = environment()
+        pce_sweep("pce", RANGES[argv[2]], vdd)
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
