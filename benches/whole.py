@@ -46,8 +46,8 @@ CLKSTOP_VECTORS = {"disl": "v(xana.disl)", "ena": "v(ena_a)", "idd": "i(Vdd)", "
 # ---------------------------------------------------------------- clock-stop timing
 # EN falls during the first trial's discharge. The clock makes one more
 # (falling) edge at 4.609 us and stops. The supply current still moves by
-# tens of nA for 2 us after that, as the ladder and comparator nodes drift,
-# so it is read at 10 us and its drift over the last microsecond is printed.
+# tens of nA for about 2 us after that, so it is read at 10 us and its drift
+# over the last microsecond is printed.
 CLKSTOP_EN_FALL_NS = 4600
 CLKSTOP_CLOCK_STOP_NS = 4615
 CLKSTOP_END_NS = 10000
