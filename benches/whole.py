@@ -196,7 +196,7 @@ def window_max(t, y, start, stop):
 
 def window_mean(t, y, start, stop):
     grid, values = window(t, y, start, stop)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (grid[-1] - grid[0]))
 
 
 def trial_report(log, counts):
