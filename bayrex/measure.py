@@ -138,6 +138,13 @@ def pce(t, vrf, iload, c_store, p_avail, f_rf, cycles=200):
     return (load_power + stored_power) / p_avail
 
 
+def mean_power(t, v, i, f_rf, cycles=200):
+    """Mean of v times i over the last `cycles` RF periods (W)."""
+    t = np.asarray(t, float)
+    start, _ = _window(t, f_rf, cycles)
+    return _trapezoid_mean(t, np.asarray(v, float) * np.asarray(i, float), start, t[-1])
+
+
 def input_admittance(t, v, i, f_rf, cycles=200):
     """Fundamental admittance I1/V1 of a port over the last `cycles` periods."""
     t = np.asarray(t, float)

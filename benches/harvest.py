@@ -35,7 +35,10 @@ RANGES = {
 }
 
 SETTLE_NS = 150
-MEASURE_NS = 400
+LEAD_NS = 50
+WINDOW_CYCLES = 200
+# windows that agree this closely (points) count as settled, with their spread as the gap
+FLAT_PP = 0.02
 STEP_PS = 20
 
 
@@ -103,7 +106,8 @@ def array_circuit(settings, count, vdd, v_start):
         "+ park2 park3 park4 park5 park6 parkb2 parkb3 parkb4 parkb5 parkb6 0 0 disl dish",
         "+ tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
         "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 vdd vmax 0",
-        "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_driver",
+        "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 rfon rfoff bayrex_driver",
+        "XDET pin rfon rfoff vmax 0 bayrex_detect",
         f"Cstore vrf 0 {settings['c_store']}",
         f"Rload vrf vload {settings['load']}",
         "Vload vload 0 0",
@@ -143,33 +147,58 @@ def settled_voltage(settings, count, vdd, tag):
 
 
 def pce_at(settings, count, vdd, tag):
+    """PCE, pin share and rectifier efficiency over three windows of 200 RF cycles."""
     v_start = settled_voltage(settings, count, vdd, tag)
+    span = WINDOW_CYCLES / F_RF
+    stop = LEAD_NS * 1e-9 + 3 * span
     body = array_circuit(settings, count, vdd, v_start) + [
         ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran {STEP_PS}p {MEASURE_NS}n 0 {STEP_PS}p",
+        "save v(vrf) i(Vload) v(pin) i(Vpin)",
+        f"tran {STEP_PS}p {stop * 1e9:.3f}n 0 {STEP_PS}p",
         f"wrdata {tag}.txt v(vrf) i(Vload) v(pin) i(Vpin)", ".endc"]
     folder, _ = run_deck(tag, "\n".join(body))
     record = measure.read_wrdata(folder / f"{tag}.txt", ["vrf", "iload", "vpin", "ipin"])
-    efficiency = measure.pce(record["t"], record["vrf"], record["iload"], settings["c_store"],
-                             measure.available_power_w(settings["dbm"]), F_RF)
+    available = measure.available_power_w(settings["dbm"])
+    windows = []
+    for index in range(3):
+        end = stop - (2 - index) * span
+        inside = record["t"] <= end + 0.5 * STEP_PS * 1e-12
+        t = record["t"][inside]
+        efficiency = measure.pce(t, record["vrf"][inside], record["iload"][inside],
+                                 settings["c_store"], available, F_RF, WINDOW_CYCLES)
+        pin = measure.mean_power(t, record["vpin"][inside], record["ipin"][inside],
+                                 F_RF, WINDOW_CYCLES)
+        windows.append((efficiency, pin))
+    values = [100 * efficiency for efficiency, _ in windows]
+    if max(values) - min(values) <= FLAT_PP:
+        settled = measure.Settled(values[-1], values[-1], max(values) - min(values))
+    else:
+        settled = measure.settled(values)
+    pin = windows[-1][1]
     resistance, capacitance = measure.parallel_rc(
         measure.input_admittance(record["t"], record["vpin"], record["ipin"], F_RF), F_RF)
-    return efficiency, resistance, capacitance, float(record["vrf"][-1])
+    return dict(pce=settled.value / 100, last=settled.last / 100, gap=settled.gap / 100,
+                pin_share=pin / available, rect=windows[-1][0] * available / pin,
+                rin=resistance, cin=capacitance, vrf=float(record["vrf"][-1]))
 
 
 def pce_sweep(name, settings, vdd):
     results = {}
     for count in settings["counts"]:
-        results[count] = pce_at(settings, count, vdd, f"{name}{count}")
-        efficiency, resistance, capacitance, v_end = results[count]
-        print(f"pce{count}_pct = {100 * efficiency:.3f}")
-        print(f"vrf{count}_v = {v_end:.4f}")
-    best = max(results, key=lambda count: results[count][0])
+        result = results[count] = pce_at(settings, count, vdd, f"{name}{count}")
+        print(f"pce{count}_pct = {100 * result['pce']:.3f}")
+        print(f"pce{count}_last_pct = {100 * result['last']:.3f}")
+        print(f"vrf{count}_v = {result['vrf']:.4f}")
+    best = max(results, key=lambda count: results[count]["pce"])
+    result = results[best]
     print(f"best_count = {best}")
-    print(f"pce_pct = {100 * results[best][0]:.3f}")
-    print(f"rin_kohm = {results[best][1] / 1e3:.3f}")
-    print(f"cin_pf = {results[best][2] * 1e12:.4f}")
-    return results, best
+    print(f"pce_pct = {100 * result['pce']:.3f}")
+    print(f"settle_gap_pp = {100 * max(results[count]['gap'] for count in results):.4f}")
+    print(f"pin_pct = {100 * result['pin_share']:.3f}")
+    print(f"rect_pct = {100 * result['rect']:.3f}")
+    print(f"rin_kohm = {result['rin'] / 1e3:.3f}")
+    print(f"cin_pf = {result['cin'] * 1e12:.4f}")
+    return {count: (results[count]["pce"],) for count in results}, best
 
 
 # ---------------------------------------------------------------- entry
