@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# measure.py  PCE, input impedance and charge-time extraction
+# measure.py  waveform, settling and stress measurements
 # ---------------------------------------------------------------------------
 """Figures from ngspice waveforms.
 
@@ -9,7 +9,10 @@ vector). A header line from ``set wr_vecnames`` is accepted.
 """
 
 import argparse
+import collections
 import math
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -207,6 +210,275 @@ def worst(values, larger_is_worse=True):
     return pick
 
 
+# ---------------------------------------------------------------- settling
+class NotSettled(MeasureError):
+    """Windows that show no geometric approach to a settled value."""
+
+
+Settled = collections.namedtuple("Settled", "value last gap")
+
+
+def settled(windows, tolerance=1e-6):
+    """Settled value, last window and gap |last - settled| from three equal successive window means.
+
+    The windows are taken as a geometric decay, I_k = I_inf + A r^k with
+    0 < r < 1, which holds for one dominant time constant.
+    """
+    try:
+        first, second, third = (float(value) for value in windows)
+    except (TypeError, ValueError):
+        raise MeasureError(f"three window values needed, got {windows!r}") from None
+    if not all(map(math.isfinite, (first, second, third))):
+        raise MeasureError(f"window values must be finite, got {first!r}, {second!r}, {third!r}")
+    if tolerance < 0:
+        raise MeasureError("tolerance must not be negative")
+
+    step_one, step_two = second - first, third - second
+    resolution = tolerance * max(abs(first), abs(second), abs(third))
+    if max(abs(step_one), abs(step_two)) <= resolution:
+        return Settled(third, third, max(abs(step_one), abs(step_two)))
+
+    curvature = step_two - step_one
+    if abs(curvature) <= resolution:
+        raise NotSettled(f"the windows drift by equal steps ({step_one:.4g}, {step_two:.4g}), with no decay")
+    if step_one * step_two < 0:
+        raise NotSettled(f"the windows turn back ({first:.6g}, {second:.6g}, {third:.6g})")
+    if abs(step_two) >= abs(step_one):
+        raise NotSettled(f"the windows move further apart ({first:.6g}, {second:.6g}, {third:.6g})")
+
+    # same as (I1 I3 - I2^2) / (I1 + I3 - 2 I2), without the cancellation
+    value = third - step_two ** 2 / curvature
+    return Settled(value, third, abs(third - value))
+
+
+def read_windows(path):
+    """Three window values from a file: bare numbers or 'name = number', one a line."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    values = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        word = line.split("=", 1)[1] if "=" in line else line
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if len(values) != 3:
+        raise MeasureError(f"{path}: {len(values)} window values, expected 3")
+    return values
+
+
+# ---------------------------------------------------------------- raw files
+def read_raw(path):
+    """Return a dict of arrays from an ngspice binary raw file: 't' and one entry per vector.
+
+    Node voltages are keyed by the bare node name in lower case (v(xana.x) -> xana.x).
+    """
+    try:
+        content = pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' section; write the file with filetype=binary")
+    lines = content[:marker].decode("ascii", "replace").splitlines()
+
+    fields, names, listing = {}, [], False
+    for line in lines:
+        if listing and line.startswith(("\t", " ")):
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasureError(f"{path}: garbled variable line '{line.strip()[:60]}'")
+            names.append(parts[1].lower())
+            continue
+        listing = line.startswith("Variables:")
+        if ":" in line and not listing:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if "complex" in fields.get("Flags", "") or "real" not in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: only real data is read, flags '{fields.get('Flags', '')}'")
+    if len(names) != count or count < 2:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first variable is '{names[0]}', not time")
+
+    body = content[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} data bytes, expected {8 * count * points} (truncated?)")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+
+    record = {"t": data[:, 0].copy()}
+    for column, name in enumerate(names[1:], start=1):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        record[name] = data[:, column].copy()
+    return record
+
+
+# ---------------------------------------------------------------- device stress
+# 1.8 V devices by kit model, with their terminals in port order
+RATED_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?")
+RATED_MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
+TERMINALS = {"mos": ("d", "g", "s", "b"), "mim": ("c0", "c1")}
+IDEAL_ELEMENTS = "crl"
+
+Device = collections.namedtuple("Device", "name kind model nodes")
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $", 1)[0].split("\t$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _tokens(line):
+    # one token per assignment, so w = {a * 2} and w={a*2} read alike
+    line = re.sub(r"\s*=\s*", "=", line.lower())
+    return re.findall(r"[^\s{]*\{[^}]*\}\S*|\S+", line)
+
+
+def read_subcircuits(text):
+    """{name: (ports, [instance token lists])} of every .subckt in a netlist."""
+    found, current = {}, None
+    for line in _logical_lines(text):
+        words = _tokens(line)
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f".subckt {words[1]} opens inside {current}")
+            if len(words) < 2:
+                raise MeasureError("a .subckt line without a name")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            current = words[1]
+            found[current] = (ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            found[current][1].append(words)
+    if current is not None:
+        raise MeasureError(f".subckt {current} is not closed")
+    return found
+
+
+def rated_devices(text, top, instance, nets):
+    """Every 1.8 V MOS and MIM capacitor below subcircuit top, with flat ngspice net names.
+
+    nets gives the net of each of top's ports; instance is top's instance name.
+    Returns the devices and a count of the other kit devices, which are not checked.
+    """
+    subcircuits = read_subcircuits(text)
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top} in the netlist")
+    devices, others = [], collections.Counter()
+
+    def walk(name, path, outside, depth):
+        if depth > 20:
+            raise MeasureError(f"subcircuit nesting deeper than 20 at {path}")
+        ports, instances = subcircuits[name]
+        if len(outside) != len(ports):
+            raise MeasureError(f"{path}: {len(outside)} nets for the {len(ports)} ports of {name}")
+        local = dict(zip(ports, outside))
+
+        def net(node):
+            if node in ("0", "gnd"):
+                return "0"
+            return local.get(node, f"{path}.{node}")
+
+        for words in instances:
+            element = words[0]
+            plain = [word for word in words[1:] if "=" not in word]
+            if element[0] == "x":
+                if len(plain) < 2:
+                    raise MeasureError(f"{path}.{element}: instance without nodes or model")
+                model, nodes = plain[-1], plain[:-1]
+                if model in subcircuits:
+                    walk(model, f"{path}.{element}", [net(node) for node in nodes], depth + 1)
+                elif RATED_MOS.fullmatch(model) or RATED_MIM.fullmatch(model):
+                    kind = "mos" if RATED_MOS.fullmatch(model) else "mim"
+                    if len(nodes) != len(TERMINALS[kind]):
+                        raise MeasureError(f"{path}.{element}: {len(nodes)} nodes for {model}")
+                    devices.append(Device(f"{path}.{element}", kind, model,
+                                          dict(zip(TERMINALS[kind], map(net, nodes)))))
+                elif KIT_DEVICE.fullmatch(model):
+                    others[model] += 1
+                else:
+                    raise MeasureError(f"{path}.{element}: unknown subcircuit or device {model}")
+            elif element[0] not in IDEAL_ELEMENTS:
+                raise MeasureError(f"{path}.{element}: element type '{element[0]}' is not classified")
+
+    walk(top, instance.lower(), [net.lower() for net in nets], 0)
+    if not devices:
+        raise MeasureError(f"no 1.8 V device below {top}")
+    return devices, others
+
+
+def terminal_stress(record, devices, start=None, stop=None):
+    """Largest |v(a) - v(b)| of every terminal pair over [start, stop].
+
+    Returns (volts, device name, 'a-b') tuples, largest first; ground is node 0.
+    """
+    t = record["t"]
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    inside = (t >= start) & (t <= stop)
+    if start >= stop or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds fewer than two points")
+    if start < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+
+    cache = {}
+
+    def wave(node):
+        if node not in cache:
+            if node == "0":
+                cache[node] = np.zeros(np.count_nonzero(inside))
+            elif node in record:
+                cache[node] = record[node][inside]
+            else:
+                raise MeasureError(f"net {node} is not in the record")
+        return cache[node]
+
+    results = []
+    for device in devices:
+        terminals = TERMINALS[device.kind]
+        for index, first in enumerate(terminals):
+            for second in terminals[index + 1:]:
+                peak = float(np.max(np.abs(wave(device.nodes[first]) - wave(device.nodes[second]))))
+                results.append((peak, device.name, f"{first}-{second}"))
+    if not results:
+        raise MeasureError("no device terminals to compare")
+    results.sort(key=lambda item: -item[0])
+    return results
+
+
 # ---------------------------------------------------------------- command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bayrex.measure")
@@ -227,8 +499,22 @@ def main(argv=None):
     charge.add_argument("--columns", default="vrf")
     charge.add_argument("--column", default="vrf")
 
+    settle = commands.add_parser("settle", help="settled value from three successive windows")
+    settle.add_argument("file")
+    settle.add_argument("--value", required=True, help="name printed for the settled value")
+    settle.add_argument("--last", required=True, help="name printed for the last window")
+    settle.add_argument("--gap", required=True, help="name printed for the gap between the two")
+    settle.add_argument("--scale", type=float, default=1.0)
+    settle.add_argument("--tolerance", type=float, default=1e-6)
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "settle":
+            result = settled(read_windows(arguments.file), arguments.tolerance)
+            print(f"{arguments.value} = {result.value * arguments.scale:.6g}")
+            print(f"{arguments.last} = {result.last * arguments.scale:.6g}")
+            print(f"{arguments.gap} = {result.gap * arguments.scale:.6g}")
+            return 0
         record = read_wrdata(arguments.file, arguments.columns.split(","))
         if arguments.command == "pce":
             value = pce(record["t"], record["vrf"], record["iload"], arguments.cstore,

@@ -216,3 +216,182 @@ def test_cli_charge():
     result = run_cli("charge", str(path), "--from", "0.2", "--to", "0.6")
     assert result.returncode == 0, result.stderr
     assert float(result.stdout.split("=")[1]) == pytest.approx(1.6, rel=1e-4)
+
+
+# ---------------------------------------------------------------- settling
+def decay_windows(final, step, tau, width, count=3, points=2001):
+    """Means of final + step exp(-t/tau) over equal successive windows."""
+    means = []
+    for index in range(count):
+        t = np.linspace(index * width, (index + 1) * width, points)
+        means.append(float(np.trapezoid(final + step * np.exp(-t / tau), t) / width))
+    return means
+
+
+@pytest.mark.parametrize("step", [8e-9, -8e-9])
+def test_exponential_both_directions(step):
+    final = 12.9e-9
+    windows = decay_windows(final, step, tau=2e-6, width=1e-6)
+    result = measure.settled(windows)
+    assert result.value == pytest.approx(final, rel=1e-6)
+    assert result.last == windows[-1]
+    assert result.gap == pytest.approx(abs(windows[-1] - final), rel=1e-4)
+    # a falling record settles below its last window, a rising one above
+    assert math.copysign(1, windows[-1] - result.value) == math.copysign(1, step)
+
+
+def test_halving_windows_exact():
+    result = measure.settled([10.0, 6.0, 4.0])
+    assert result.value == pytest.approx(2.0, abs=1e-12)
+    assert result.gap == pytest.approx(2.0, abs=1e-12)
+    result = measure.settled([-10.0, -6.0, -4.0])
+    assert result.value == pytest.approx(-2.0, abs=1e-12)
+
+
+def test_constant_windows_settled():
+    result = measure.settled([12.9e-9] * 3)
+    assert result.value == 12.9e-9
+    assert result.gap == 0
+    assert measure.settled([0.0, 0.0, 0.0]).value == 0
+
+
+@pytest.mark.parametrize("windows, reason", [
+    ([1.0, 2.0, 3.0], "equal steps"),
+    ([1.0, 2.0, 1.5], "turn back"),
+    ([1.0, 1.5, 2.5], "further apart"),
+    ([1.0, 1.0, 1.5], "further apart"),
+])
+def test_unsettled_windows_rejected(windows, reason):
+    with pytest.raises(measure.NotSettled, match=reason):
+        measure.settled(windows)
+
+
+@pytest.mark.parametrize("windows", [[1.0, 2.0], [1.0, 2.0, 3.0, 4.0], [1.0, math.nan, 0.5], ["a", 1, 2], None])
+def test_garbled_windows_rejected(windows):
+    with pytest.raises(MeasureError):
+        measure.settled(windows)
+
+
+def test_cli_settle_and_garbled():
+    path = case_file("windows.txt")
+    path.write_text("w1 = 1.0e-08\nw2 = 6.0e-09\nw3 = 4.0e-09\n")
+    result = run_cli("settle", str(path), "--value", "iout_na", "--last", "iout_last_na",
+                     "--gap", "settle_gap_na", "--scale", "1e9")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["iout_na"]) == pytest.approx(2.0, rel=1e-6)
+    assert float(printed["iout_last_na"]) == pytest.approx(4.0, rel=1e-6)
+    assert float(printed["settle_gap_na"]) == pytest.approx(2.0, rel=1e-6)
+
+    for content in ["1e-8\n6e-9\n", "1e-8\nx\n4e-9\n", "1e-8\n2e-8\n1e-8\n"]:
+        path.write_text(content)
+        result = run_cli("settle", str(path), "--value", "a", "--last", "b", "--gap", "c")
+        assert result.returncode != 0
+        assert result.stdout == ""
+    result = run_cli("settle", str(CASES / "absent.txt"), "--value", "a", "--last", "b", "--gap", "c")
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+# ---------------------------------------------------------------- device stress
+def write_raw(path, names, columns, points=None, flags="real", cut=0):
+    data = np.column_stack(columns).astype("<f8")
+    lines = ["Title: stress case", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points or data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = data.tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+NETLIST = """
+.subckt pair A B VSS
+* gate across the pair, plates across A and ground
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
++ ad={1*0.29} as=0.29 pd=2.58 ps=2.58
+XC1 A VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ plate load
+XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10
+CW B VSS 5f
+.ends
+.subckt top IN OUT VSS
+XP IN MID VSS pair
+XQ MID OUT VSS pair
+.ends
+"""
+
+
+def pair_record():
+    t = np.linspace(0, 20 / F_RF, 2001)
+    phase = 2 * math.pi * F_RF * t
+    return {"t": t, "in": 0.9 + 0.5 * np.sin(phase), "xtop.mid": 0.6 - 0.9 * np.sin(phase),
+            "out": 0.5 + 0.1 * np.sin(phase)}
+
+
+def test_netlist_walk_names_flat_nets():
+    devices, others = measure.rated_devices(NETLIST, "top", "XTOP", ["in", "out", "0"])
+    names = [device.name for device in devices]
+    assert names == ["xtop.xp.xm1", "xtop.xp.xc1", "xtop.xq.xm1", "xtop.xq.xc1"]
+    assert devices[0].nodes == {"d": "in", "g": "xtop.mid", "s": "0", "b": "0"}
+    assert devices[3].nodes == {"c0": "xtop.mid", "c1": "0"}
+    assert others == {"sky130_fd_pr__res_xhigh_po": 2}
+
+
+def test_known_pair_stress_both_orders():
+    devices, _ = measure.rated_devices(NETLIST, "top", "xtop", ["in", "out", "0"])
+    # in against mid swings 0.3 V +- 1.4 V, so d-g of the first stage peaks at 1.7 V
+    results = measure.terminal_stress(pair_record(), devices)
+    assert results[0][1:] == ("xtop.xp.xm1", "d-g")
+    assert results[0][0] == pytest.approx(1.7, abs=1e-4)
+    assert results[1][0] == pytest.approx(1.5, abs=1e-4)
+
+    # a larger swing on out moves the worst to the second stage
+    record = pair_record()
+    record["out"] = 0.5 + 1.5 * np.sin(2 * math.pi * F_RF * record["t"])
+    results = measure.terminal_stress(record, devices)
+    assert results[0][1:] == ("xtop.xq.xm1", "d-g")
+    assert results[0][0] == pytest.approx(2.5, abs=1e-4)
+
+    # a window ending a tenth of a cycle in, where in against ground leads
+    early = measure.terminal_stress(pair_record(), devices, 0, 0.105 / F_RF)[0]
+    assert early[1:] == ("xtop.xp.xm1", "d-s")
+    assert early[0] == pytest.approx(0.9 + 0.5 * math.sin(0.2 * math.pi), abs=1e-6)
+
+
+def test_stress_inputs_rejected():
+    devices, _ = measure.rated_devices(NETLIST, "top", "xtop", ["in", "out", "0"])
+    record = pair_record()
+    del record["out"]
+    with pytest.raises(MeasureError, match="not in the record"):
+        measure.terminal_stress(record, devices)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.terminal_stress(pair_record(), devices, 1e-9, 1e-9)
+    with pytest.raises(MeasureError, match="unknown subcircuit"):
+        measure.rated_devices(NETLIST.replace("pair\n.ends", "pairs\n.ends"), "top", "xtop", ["in", "out", "0"])
+    with pytest.raises(MeasureError, match="4 nets for the 3 ports"):
+        measure.rated_devices(NETLIST, "top", "xtop", ["in", "out", "0", "x"])
+    with pytest.raises(MeasureError, match="opens inside"):
+        measure.rated_devices(NETLIST.replace(".ends\n.subckt top", ".subckt top"), "top", "xtop", ["in", "out", "0"])
+
+
+def test_raw_round_trip_and_garbled():
+    record = pair_record()
+    names = ["time", "v(in)", "v(xtop.mid)", "v(out)"]
+    columns = [record["t"], record["in"], record["xtop.mid"], record["out"]]
+    path = case_file("stress.raw")
+    write_raw(path, names, columns)
+    read = measure.read_raw(path)
+    assert sorted(read) == ["in", "out", "t", "xtop.mid"]
+    assert np.array_equal(read["xtop.mid"], record["xtop.mid"])
+
+    write_raw(path, names, columns, cut=8)
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.read_raw(path)
+    write_raw(path, names, columns, flags="complex")
+    with pytest.raises(MeasureError, match="real"):
+        measure.read_raw(path)
+    write_raw(path, names, columns, points=10)
+    with pytest.raises(MeasureError, match="data bytes"):
+        measure.read_raw(path)
+    path.write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(MeasureError, match="Binary"):
+        measure.read_raw(path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_raw(CASES / "absent.raw")
