@@ -7,7 +7,7 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending clean
+.PHONY: all main test check signoff pending crossed clean
 
 all: cosim
 
@@ -29,6 +29,11 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+# ---------------------------------------------------------------- crossed corners
+# Short benches once at crossed corners, outside CI; writes doc/crossed.rst.
+crossed: cosim
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build

@@ -513,7 +513,7 @@ def main(argv=None):
             result = settled(read_windows(arguments.file), arguments.tolerance)
             print(f"{arguments.value} = {result.value * arguments.scale:.6g}")
             print(f"{arguments.last} = {result.last * arguments.scale:.6g}")
-            print(f"{arguments.gap} = {result.gap * arguments.scale:.6g}")
+            print(f"{arguments.gap} = {result.gap * abs(arguments.scale):.6g}")
             return 0
         record = read_wrdata(arguments.file, arguments.columns.split(","))
         if arguments.command == "pce":

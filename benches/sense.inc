@@ -1,24 +1,41 @@
 * ---------------------------------------------------------------------------
 * sense.inc  low range, six stages, V_RF held at 1.0 V
 * ---------------------------------------------------------------------------
-* The deck sets rf_dbm. Prints iout_na, the mean current into V_RF over the
-* last 200 RF cycles.
-.param range_level = 0
-.param sel1 = 0 sel2 = 0 sel3 = 0 sel4 = 0 sel5 = 0 sel6 = {vdd}
-.param park2 = 0 park3 = 0 park4 = 0 park5 = 0 park6 = 0
+* The deck sets rf_dbm.
 .include $ROOT/benches/rf_low.inc
 Vdd     vdd    0      {vdd}
-.include $ROOT/benches/analog_static.inc
+Vref    vref   0      {vref}
 
-* V_RF held by a source; its current is the delivered current
+* ---------------------------------------------------------------- analog block, EN low
+* Low range, code six, nothing parked, search blocks off, all as the logic
+* leaves them with EN low. The logic levels are taken from the vdd and ground nets.
+XANA rf vrf vdd 0 vref 0 0 0 0
++ 0 0 0 0 0 vdd  vdd vdd vdd vdd vdd 0
++ 0 0 0 0 0  vdd vdd vdd vdd vdd
++ cmplo cmphi
++ bayrex_analog
+
+* ---------------------------------------------------------------- held storage node
+* +i(Vhold) is the current delivered into V_RF
 Vhold   vrf    0      1.0
 .ic v(xana.xarray.out1)=0.1667 v(xana.xarray.out2)=0.3333 v(xana.xarray.out3)=0.5
-+ v(xana.xarray.out4)=0.6667 v(xana.xarray.out5)=0.8333 v(xana.xarray.out6)=1.0
++ v(xana.xarray.out4)=0.6667 v(xana.xarray.out5)=0.8333
 
 .control
 set num_threads=1
-tran 20p 500n 0 20p
-meas tran ihold avg i(Vhold) from=277.8n to=500n
-let iout_na = -ihold*1e9
-echo "iout_na = $&iout_na"
+set numdgt=10
+save i(Vhold)
+tran 20p 4u 0 20p
+
+* three equal windows of 900 RF cycles after 1 us
+* The stage outputs settle with time constants of 2 to 4 us, so the settled
+* current is extrapolated from the three by the post script.
+meas tran window1 avg i(Vhold) from=1u to=2u
+meas tran window2 avg i(Vhold) from=2u to=3u
+meas tran window3 avg i(Vhold) from=3u to=4u
+print window1 window2 window3 > sense_windows.txt
+let first_na = window1*1e9
+let second_na = window2*1e9
+echo "iout_window1_na = $&first_na"
+echo "iout_window2_na = $&second_na"
 .endc

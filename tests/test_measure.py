@@ -283,6 +283,13 @@ def test_cli_settle_and_garbled():
     assert float(printed["iout_last_na"]) == pytest.approx(4.0, rel=1e-6)
     assert float(printed["settle_gap_na"]) == pytest.approx(2.0, rel=1e-6)
 
+    # a current read with its sign turned keeps a positive gap
+    result = run_cli("settle", str(path), "--value", "ileak_na", "--last", "ileak_last_na",
+                     "--gap", "leak_gap_na", "--scale=-1e9")
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["ileak_na"]) == pytest.approx(-2.0, rel=1e-6)
+    assert float(printed["leak_gap_na"]) == pytest.approx(2.0, rel=1e-6)
+
     for content in ["1e-8\n6e-9\n", "1e-8\nx\n4e-9\n", "1e-8\n2e-8\n1e-8\n"]:
         path.write_text(content)
         result = run_cli("settle", str(path), "--value", "a", "--last", "b", "--gap", "c")
