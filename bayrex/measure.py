@@ -224,6 +224,9 @@ class NotSettled(MeasureError):
 
 Settled = collections.namedtuple("Settled", "value last gap")
 
+# largest ratio of successive window steps that is extrapolated
+SLOWEST_DECAY = 0.8
+
 
 def settled(windows, tolerance=1e-6):
     """Settled value, last window and gap |last - settled| from three equal successive window means.
@@ -252,6 +255,10 @@ def settled(windows, tolerance=1e-6):
         raise NotSettled(f"the windows turn back ({first:.6g}, {second:.6g}, {third:.6g})")
     if abs(step_two) >= abs(step_one):
         raise NotSettled(f"the windows move further apart ({first:.6g}, {second:.6g}, {third:.6g})")
+    # A decay ratio near 1 puts the settled value far beyond the windows, where
+    # one time constant no longer describes the run.
+    if abs(step_two) > SLOWEST_DECAY * abs(step_one):
+        raise NotSettled(f"the windows decay too slowly to extrapolate ({first:.6g}, {second:.6g}, {third:.6g})")
 
     # same as (I1 I3 - I2^2) / (I1 + I3 - 2 I2), without the cancellation
     value = third - step_two ** 2 / curvature

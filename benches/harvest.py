@@ -37,6 +37,9 @@ RANGES = {
 SETTLE_NS = 150
 LEAD_NS = 50
 WINDOW_CYCLES = 200
+# The lock benches read one window ending here, as the first cut did, to
+# keep their CPU time; their PCE is not shown settled.
+SINGLE_NS = 400
 # windows that agree this closely (points) count as settled, with their spread as the gap
 FLAT_PP = 0.02
 STEP_PS = 20
@@ -106,8 +109,7 @@ def array_circuit(settings, count, vdd, v_start):
         "+ park2 park3 park4 park5 park6 parkb2 parkb3 parkb4 parkb5 parkb6 0 0 disl dish",
         "+ tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
         "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 vdd vmax 0",
-        "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 rfon rfoff bayrex_driver",
-        "XDET pin rfon rfoff vmax 0 bayrex_detect",
+        "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_driver",
         f"Cstore vrf 0 {settings['c_store']}",
         f"Rload vrf vload {settings['load']}",
         "Vload vload 0 0",
@@ -146,11 +148,11 @@ def settled_voltage(settings, count, vdd, tag):
     return min(max(estimate, 0.2), 1.9)
 
 
-def pce_at(settings, count, vdd, tag):
-    """PCE, pin share and rectifier efficiency over three windows of 200 RF cycles."""
+def pce_at(settings, count, vdd, tag, windows=3):
+    """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles."""
     v_start = settled_voltage(settings, count, vdd, tag)
     span = WINDOW_CYCLES / F_RF
-    stop = LEAD_NS * 1e-9 + 3 * span
+    stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
     body = array_circuit(settings, count, vdd, v_start) + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "save v(vrf) i(Vload) v(pin) i(Vpin)",
@@ -159,33 +161,33 @@ def pce_at(settings, count, vdd, tag):
     folder, _ = run_deck(tag, "\n".join(body))
     record = measure.read_wrdata(folder / f"{tag}.txt", ["vrf", "iload", "vpin", "ipin"])
     available = measure.available_power_w(settings["dbm"])
-    windows = []
-    for index in range(3):
-        end = stop - (2 - index) * span
+    readings = []
+    for index in range(windows):
+        end = stop - (windows - 1 - index) * span
         inside = record["t"] <= end + 0.5 * STEP_PS * 1e-12
         t = record["t"][inside]
         efficiency = measure.pce(t, record["vrf"][inside], record["iload"][inside],
                                  settings["c_store"], available, F_RF, WINDOW_CYCLES)
         pin = measure.mean_power(t, record["vpin"][inside], record["ipin"][inside],
                                  F_RF, WINDOW_CYCLES)
-        windows.append((efficiency, pin))
-    values = [100 * efficiency for efficiency, _ in windows]
-    if max(values) - min(values) <= FLAT_PP:
+        readings.append((efficiency, pin))
+    values = [100 * efficiency for efficiency, _ in readings]
+    if len(values) == 1 or max(values) - min(values) <= FLAT_PP:
         settled = measure.Settled(values[-1], values[-1], max(values) - min(values))
     else:
         settled = measure.settled(values)
-    pin = windows[-1][1]
+    pin = readings[-1][1]
     resistance, capacitance = measure.parallel_rc(
         measure.input_admittance(record["t"], record["vpin"], record["ipin"], F_RF), F_RF)
     return dict(pce=settled.value / 100, last=settled.last / 100, gap=settled.gap / 100,
-                pin_share=pin / available, rect=windows[-1][0] * available / pin,
+                pin_share=pin / available, rect=readings[-1][0] * available / pin,
                 rin=resistance, cin=capacitance, vrf=float(record["vrf"][-1]))
 
 
-def pce_sweep(name, settings, vdd):
+def pce_sweep(name, settings, vdd, windows=3):
     results = {}
     for count in settings["counts"]:
-        result = results[count] = pce_at(settings, count, vdd, f"{name}{count}")
+        result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows)
         print(f"pce{count}_pct = {100 * result['pce']:.3f}")
         print(f"pce{count}_last_pct = {100 * result['last']:.3f}")
         print(f"vrf{count}_v = {result['vrf']:.4f}")
@@ -193,7 +195,8 @@ def pce_sweep(name, settings, vdd):
     result = results[best]
     print(f"best_count = {best}")
     print(f"pce_pct = {100 * result['pce']:.3f}")
-    print(f"settle_gap_pp = {100 * max(results[count]['gap'] for count in results):.4f}")
+    if windows == 3:
+        print(f"settle_gap_pp = {100 * max(results[count]['gap'] for count in results):.4f}")
     print(f"pin_pct = {100 * result['pin_share']:.3f}")
     print(f"rect_pct = {100 * result['rect']:.3f}")
     print(f"rin_kohm = {result['rin'] / 1e3:.3f}")

@@ -12,6 +12,8 @@ BAYREX leakage, RF off, V_RF held at 1.2 V
 .param sel4 = {(count == 4)*vdd} sel5 = {(count == 5)*vdd} sel6 = {(count == 6)*vdd}
 .param park2 = {(count < 2)*vdd} park3 = {(count < 3)*vdd} park4 = {(count < 4)*vdd}
 .param park5 = {(count < 5)*vdd} park6 = {(count < 6)*vdd}
+* wide slices run in the high range up to the count
+.param parkw1 = {(count > 3)*vdd} parkw2 = {((count > 3) + (count < 2))*vdd} parkw3 = {((count > 3) + (count < 3))*vdd}
 .include $ROOT/benches/rf_low.inc
 
 * ---------------------------------------------------------------- supplies and logic, EN low
@@ -43,6 +45,12 @@ Vpb3    parkb3  0      {vdd-park3}
 Vpb4    parkb4  0      {vdd-park4}
 Vpb5    parkb5  0      {vdd-park5}
 Vpb6    parkb6  0      {vdd-park6}
+Vw1     parkw1  0      {parkw1}
+Vw2     parkw2  0      {parkw2}
+Vw3     parkw3  0      {parkw3}
+Vwb1    parkwb1 0      {vdd-parkw1}
+Vwb2    parkwb2 0      {vdd-parkw2}
+Vwb3    parkwb3 0      {vdd-parkw3}
 
 * ---------------------------------------------------------------- V_RF, one source a block
 Varray  vrf_array  0   1.2
@@ -55,7 +63,7 @@ Vdrv    vmax    vmax_drv  0
 
 * ---------------------------------------------------------------- rectifier core
 XARRAY rf vrf_array vmax 0 tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6
-+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6
++ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 pw1 pw2 pw3 pwb1 pwb2 pwb3
 + bayrex_array
 XVMAX  vdd vrf_sel vmax 0 bayrex_vmax
 XLIMIT vrf_limit 0 bayrex_limit
@@ -67,7 +75,8 @@ XDRV sel1 sel2 sel3 sel4 sel5 sel6 selb1 selb2 selb3 selb4 selb5 selb6
 + disli dishi disl dish
 + tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6
 + pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6
-+ vdd vmax_drv 0 bayrex_driver
++ vdd vmax_drv 0
++ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_driver
 
 * ---------------------------------------------------------------- search front end
 XBIAS  ena pbias vdd 0 bayrex_bias

@@ -12,6 +12,7 @@ Vref    vref   0      {vref}
 XANA rf vrf vdd 0 vref 0 0 0 0
 + 0 0 0 0 0 vdd  vdd vdd vdd vdd vdd 0
 + 0 0 0 0 0  vdd vdd vdd vdd vdd
++ vdd vdd vdd 0 0 0
 + cmplo cmphi
 + bayrex_analog
 
@@ -25,14 +26,14 @@ Vhold   vrf    0      1.0
 set num_threads=1
 set numdgt=10
 save i(Vhold)
-tran 20p 4u 0 20p
+tran 20p 2.4u 0 20p
 
-* three equal windows of 900 RF cycles after 1 us
+* three equal windows of 540 RF cycles after 0.6 us
 * The stage outputs settle with time constants of 2 to 4 us, so the settled
 * current is extrapolated from the three by the post script.
-meas tran window1 avg i(Vhold) from=1u to=2u
-meas tran window2 avg i(Vhold) from=2u to=3u
-meas tran window3 avg i(Vhold) from=3u to=4u
+meas tran window1 avg i(Vhold) from=0.6u to=1.2u
+meas tran window2 avg i(Vhold) from=1.2u to=1.8u
+meas tran window3 avg i(Vhold) from=1.8u to=2.4u
 print window1 window2 window3 > sense_windows.txt
 let first_na = window1*1e9
 let second_na = window2*1e9

@@ -77,6 +77,8 @@ def port_connection(port, case):
         "selb": off if stage == case.count else on,
         "park": on if stage > case.count else off,
         "parkb": off if stage > case.count else on,
+        "parkw": off if stage <= case.count else on,
+        "parkwb": on if stage <= case.count else off,
     }
     kind = re.sub(r"\d+$", "", port)
     if kind not in rules:

@@ -266,7 +266,7 @@ def lock_bench(range_name):
     print(f"vstart_v = {v_start}")
     folder, log = run_whole("whole", lock_deck(settings, vdd, v_start, 30))
     code = reduce_whole(folder / "whole.txt", log, vdd, settings["counts"])
-    results, best = pce_sweep("pce", settings, vdd)
+    results, best = pce_sweep("pce", settings, vdd, windows=1)
     if code not in results:
         raise BenchError(f"locked code {code} is outside the range's counts")
     print(f"pce_ratio = {results[code][0] / results[best][0]:.4f}")

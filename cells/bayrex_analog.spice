@@ -20,8 +20,7 @@ XDRV SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6
 + TN1 TN2 TN3 TN4 TN5 TN6 TP1 TP2 TP3 TP4 TP5 TP6
 + PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6
 + VDD VMAX VSS
-+ PARKW1 PARKW2 PARKW3 PARKWB1 PARKWB2 PARKWB3 PW1 PW2 PW3 PWB1 PWB2 PWB3 RFON RFOFF bayrex_driver
-XDET   RF RFON RFOFF VMAX VSS bayrex_detect
++ PARKW1 PARKW2 PARKW3 PARKWB1 PARKWB2 PARKWB3 PW1 PW2 PW3 PWB1 PWB2 PWB3 bayrex_driver
 
 * ---------------------------------------------------------------- search front end
 XBIAS  ENA PBIAS VDD VSS bayrex_bias

@@ -21,20 +21,18 @@ XS5  RF  OUT4  OUT5 PK5  PKB5 VMAX VSS bayrex_stage wpass=4 wsteer=0.42 wpark=1 
 XS6  RF  OUT5  OUT6 PK6  PKB6 VMAX VSS bayrex_stage wpass=4 wsteer=0.42 wpark=1 ccw=10 cgw=4 cauxw=3 coutw=12 cbp=15f cx=5f
 
 * ---------------------------------------------------------------- tap gates
-* T1 to T3: the pfet carries 0.3 mA with a 2% drop. Every nfet only helps at
-* low V_RF, so it is narrow and long to keep its leakage at ff_hot small
-* while the detector holds the taps open with no RF.
-XTN1 OUT1 TN1 VRF  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* T1 to T3: 2% drop at 0.3 mA; T4 to T6: under 1% at 10 uA
+XTN1 OUT1 TN1 VRF  VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XTP1 OUT1 TP1 VRF  VMAX sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTN2 OUT2 TN2 VRF  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN2 OUT2 TN2 VRF  VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XTP2 OUT2 TP2 VRF  VMAX sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTN3 OUT3 TN3 VRF  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN3 OUT3 TN3 VRF  VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XTP3 OUT3 TP3 VRF  VMAX sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTN4 OUT4 TN4 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN4 OUT4 TN4 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTP4 OUT4 TP4 VRF  VMAX sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTN5 OUT5 TN5 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN5 OUT5 TN5 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTP5 OUT5 TP5 VRF  VMAX sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTN6 OUT6 TN6 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN6 OUT6 TN6 VRF  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTP6 OUT6 TP6 VRF  VMAX sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- wiring

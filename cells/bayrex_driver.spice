@@ -19,37 +19,13 @@ XN2   QB     A      VSS    VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0
 XN3   Q      DEF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
-* ---------------------------------------------------------------- tap shifters
-* As the shifter above, and OFF (with ON its complement) forces the tap open
-* while no RF is present. bayrex_driver_tap opens by pulling Q low,
-* bayrex_driver_tapb, for the inverted T6 shifter, by pulling QB low.
-.subckt bayrex_driver_tap A AB Q QB DEF OFF ON VMAX VSS
-XP1   Q      QB     VMAX   VMAX  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2   QB     Q      VMAX   VMAX  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1   Q      AB     VSS    VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2   QB     A      S      VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN5   S      ON     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3   Q      DEF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN4   Q      OFF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-.subckt bayrex_driver_tapb A AB Q QB DEF OFF ON VMAX VSS
-XP1   Q      QB     VMAX   VMAX  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2   QB     Q      VMAX   VMAX  sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1   Q      AB     S      VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3   Q      DEF    S      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN5   S      ON     VSS    VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2   QB     A      VSS    VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN4   QB     OFF    VSS    VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
 .subckt bayrex_driver SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6
 + PARK2 PARK3 PARK4 PARK5 PARK6 PARKB2 PARKB3 PARKB4 PARKB5 PARKB6
 + DISLI DISHI DISL DISH
 + TN1 TN2 TN3 TN4 TN5 TN6 TP1 TP2 TP3 TP4 TP5 TP6
 + PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6
 + VDD VMAX VSS
-+ PARKW1 PARKW2 PARKW3 PARKWB1 PARKWB2 PARKWB3 PW1 PW2 PW3 PWB1 PWB2 PWB3 RFON RFOFF
++ PARKW1 PARKW2 PARKW3 PARKWB1 PARKWB2 PARKWB3 PW1 PW2 PW3 PWB1 PWB2 PWB3
 
 * ---------------------------------------------------------------- VDD-absent detector
 * long, weak pull-up: it fights the pull-down only while VMAX is above VDD
@@ -58,13 +34,13 @@ XND   NOVDD  VDD    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=
 CND   NOVDD  VSS    2f
 
 * ---------------------------------------------------------------- tap lines
-XLT1  SEL1 SELB1 TN1 TP1 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tap
-XLT2  SEL2 SELB2 TN2 TP2 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tap
-XLT3  SEL3 SELB3 TN3 TP3 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tap
-XLT4  SEL4 SELB4 TN4 TP4 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tap
-XLT5  SEL5 SELB5 TN5 TP5 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tap
+XLT1  SEL1 SELB1 TN1 TP1 NOVDD VMAX VSS bayrex_driver_shift
+XLT2  SEL2 SELB2 TN2 TP2 NOVDD VMAX VSS bayrex_driver_shift
+XLT3  SEL3 SELB3 TN3 TP3 NOVDD VMAX VSS bayrex_driver_shift
+XLT4  SEL4 SELB4 TN4 TP4 NOVDD VMAX VSS bayrex_driver_shift
+XLT5  SEL5 SELB5 TN5 TP5 NOVDD VMAX VSS bayrex_driver_shift
 * T6 is shifted inverted so that the fallback state closes it
-XLT6  SELB6 SEL6 TP6 TN6 NOVDD RFOFF RFON VMAX VSS bayrex_driver_tapb
+XLT6  SELB6 SEL6 TP6 TN6 NOVDD VMAX VSS bayrex_driver_shift
 
 * ---------------------------------------------------------------- park lines
 XLP2  PARK2 PARKB2 PK2 PKB2 NOVDD VMAX VSS bayrex_driver_shift

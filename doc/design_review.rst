@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below names the failing case, its
 severity, the fix taken into the design, and the bench or test that covers
 it. Entries DR-1 to DR-8 come from the first review of the plan; entries
-R2-1 to R2-4 come from a second reading of the plan and the specification.
+R2-1 to R2-4 come from a second reading of the plan and the specification;
+entries DR-9 to DR-14 come from the review of the revised plan after the
+first circuit was measured.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +118,58 @@ R2-1 to R2-4 come from a second reading of the plan and the specification.
      - Not fixed yet. The check of every device's terminal voltages at
        0 dBm for every count is not built and stands in the pending list.
      - pending
+   * - DR-9
+     - The first-cut stage converts 1.8% of the pin power in the low range
+       and 6.1% in the high range, less than a diode connection of the same
+       devices.
+     - serious
+     - Open. Three stage attempts are recorded in the failure notes
+       (entries 15 to 17): neighbouring-node gate bias, and a
+       replica-referenced V_AUX with swing-driven and with VSS-referenced
+       sinks. With ideal sinks the replica stage reaches 13% to 16% in the
+       low range and 27% to 36% in the high range at every corner in
+       exploratory chain runs; real sinks need a rail below VSS. The
+       integrated array (entry 18) was not landed, so the first cut stays.
+     - pce_low, pce_high (pin_pct, rect_pct); failure notes 15 to 18
+   * - DR-10
+     - The sensitivity figure is printed with its sign inverted and read
+       before it settles.
+     - serious
+     - Fixed. The bench reads +i(Vhold) over three 0.6 us windows and
+       extrapolates the settled current; a project row bounds the gap at
+       0.5 nA. The PCE benches read three 200-cycle windows with a
+       0.2-point row.
+     - sense, sense_m20 (sense_settled); pce_low, pce_high
+       (pce_low_settled, pce_high_settled); test_measure.py
+   * - DR-11
+     - The plan's divider ratio puts the low-range window above the
+       settled V_RF.
+     - serious
+     - The divider uses 0.9 and 0.8. They cannot yet be chosen from a
+       measured settled V_RF, because the first-cut rectifier settles below
+       both windows. The lock benches print locked_timeout, and a project
+       row fails when the locked count's own trial timed out.
+     - lock_low, lock_high (lock_low_informed, lock_high_informed)
+   * - DR-12
+     - Parked pump nodes overstress their devices in the high range.
+     - serious
+     - Open. The device-stress bench is built and holds a project row at
+       1.95 V. Holding parked pump nodes at VSS was tried in the integrated
+       array (failure note 18) and costs about 0.3 mW at 0 dBm in the
+       switches.
+     - stress (device_stress)
+   * - DR-13
+     - Parked wide slices take most of the low-range C_in budget.
+     - serious
+     - Open. The logic, drivers and array ports for the wide slices are
+       built (park_wide); the slices themselves are not fitted in the
+       landed array.
+     - test_search.py, cosim_tb.sv; pce_low (cin_pf)
+   * - DR-14
+     - The measured CI time is three times its aim.
+     - serious
+     - Partly fixed. Each resistor section is one res_xhigh_po instance
+       (the divider bench went from 50 s to 21 s at tt), the whole-circuit
+       decks save only what they write, and bench CPU times are recorded
+       in the README. The lock runs still last until every trial times out.
+     - README bench times; CI run time

@@ -141,3 +141,90 @@ and the idle current at ff_hot needs a current ratio of 56 over that span
 where the best stacks give 52. A slower detector met the idle current but
 peaked at 2.08 V to 2.29 V and oscillated. State: open; the next attempt is
 a detector with a corner-stable reference.
+
+14. Sensitivity read with its sign inverted and before it settled (fixed)
+=========================================================================
+
+The sense bench printed -i(Vhold), but i(Vhold) is positive when the array
+delivers current into the held V_RF. It also read one window between 278 ns
+and 500 ns after initial conditions, while stage outputs refreshed by about
+10 nA settle with time constants near 2 us. Fix: the bench reads +i(Vhold)
+over three successive 1 us windows, extrapolates the settled current from
+them (bayrex.measure.settled), and prints the gap between the last window
+and the extrapolated value, which a project row bounds at 0.5 nA.
+
+15. Stage attempt 1: gate bias from neighbouring nodes (open)
+=============================================================
+
+The rectifier gate was tied to the stage's IN and the clamp gate to the
+previous stage's pump node, so each device is compensated by one stage
+voltage and draws no static current. Exploratory schematic runs of a
+five-stage chain (24 um / 16 um pass devices, kit bottom-plate figures, ideal
+sine at the pin, V_RF held, match share computed from the printed R_in and
+C_in with the Q = 30 inductor; no tap gates or parked stages) gave a
+low-range PCE of 13.0% at tt, 6.1% at ss_cold and 9.7% at ff_hot (R_in
+4.5 kohm, C_in 0.24 pF, pin share 63% at tt). Causes: the compensation is a
+stage voltage at every corner, too little at ss_cold and too much at ff_hot,
+and stage 1, whose IN is VSS, gets none. With RF off the gates sit at lower
+DC nodes, so a one-stage count would short V_RF to ground.
+
+16. Stage attempt 2: replica-referenced V_AUX with swing-driven sinks (open)
+===========================================================================
+
+The rectifier gate was held on a cap_mim_m3_1 (V_AUX) one replica threshold
+below OUT: a pfet_01v8_lvt of the pass length, diode-connected from OUT,
+carries the current that an nfet_01v8_lvt gated by the pump node pulls to
+IN in the positive phase. The clamp gate was bootstrapped on the pump node
+with a replica of its own. The same chain runs gave 8.6% at tt, 3.5% at
+ss_cold and 13.7% at ff_hot. Cause: the sink current grows exponentially
+with the pump-node swing, so in the low range it is a few nA and the
+replica sets almost no compensation. With ideal 50 nA sinks in place of the
+nfets the same stage gave 14.6%, 15.7% and 13.4%, flat over the corners,
+because the pass device's reverse current is then the sink current times
+the width ratio at every corner. In the high range one such stage (88 um)
+gave 31% to 36% at tt and ss_cold and 27% to 33% at ff_hot.
+
+17. Stage attempt 3: replica-referenced V_AUX with sinks to VSS (open)
+======================================================================
+
+The sinks were made real: an nfet mirror from a 50 nA master, or a 10 Mohm
+res_xhigh_po from V_AUX to VSS, and the clamp gate's positive peaks were
+held at V_AUX by a small pfet_01v8_lvt. The chain runs gave 11.3%, 6.4% and
+9.2% (mirror) and 10.4%, 9.2% and 9.2% (resistor) at tt, ss_cold and ff_hot,
+and 30.6%, 36.7% and 24.6% in the high range. Cause: in the low range the
+rectifier gates of stages 1 and 2 must sit below VSS (the ideal sink pulled
+stage 1's to -0.17 V at ss_cold), which no sink to VSS can do, and at
+ss_cold the mirror's first stages fell into a state with OUT1 below ground.
+The next attempt is a negative sink rail from a small negative pump on RF,
+with the sinks as resistors, which have no junction to forward-bias.
+
+18. Integrated array with slices and parking (open, not landed)
+===============================================================
+
+The attempt-3 stage was built into a six-stage array with a wide slice on
+stage 1, parked stages and the tap gates. Single runs at tt with an ideal
+1.4 V sine at the pin and V_RF held at 1.2 V (count 1) showed three faults.
+The swinging pump nodes of the parked stages rectified through their
+junctions into VMAX, which rose to 2.14 V while the pin drew 5.7 mW.
+Holding those pump nodes at VSS through nfet switches stopped that but cost
+about 0.3 mW in the switches (rectifier efficiency 24%, against 35% with
+the parked stages removed). The wide slice's switched n-well swung with the
+pump node until a 0.8 pF cap_mim_m3_1 held it. The array alone simulated at
+about 300 s of CPU per microsecond with a 20 ps step, so the sixteen lock
+runs would have taken the sign-off far past its 120 minutes. The array was
+therefore not landed, and the first cut stays in the sign-off. The low-range
+runs of the same array delivered about 5 nA, because the detector of entry
+19 held the tap gates open.
+
+19. RF presence detector for the tap gates (open, not landed)
+=============================================================
+
+A three-stage pump of 4.5 fF capacitors drove a sense inverter in the VMAX
+domain that opened every tap gate while no RF was present, so that the
+array cannot discharge a held V_RF (the leakage row). At tt its output
+reached only 0.36 V with a 0.4 V sine and 0.48 V with 0.6 V, under the
+sense threshold, and the long pull-up drew 76 nA (tt) to 640 nA (ff_hot)
+from VMAX at those levels. Causes: the pump diodes' wells on VMAX gave them
+a reverse body bias, and the clamp diode on its output loaded it. The next
+attempt puts each diode's well on its own output node and senses with a
+mirror against a current, not a threshold.

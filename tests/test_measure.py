@@ -260,6 +260,10 @@ def test_constant_windows_settled():
     ([1.0, 2.0, 1.5], "turn back"),
     ([1.0, 1.5, 2.5], "further apart"),
     ([1.0, 1.0, 1.5], "further apart"),
+    # the sense bench at tt read these three windows (nA); a 0.996 step ratio
+    # extrapolated them to 2776 nA
+    ([126.18, 134.72, 143.23], "too slowly"),
+    ([-126.18, -134.72, -143.23], "too slowly"),
 ])
 def test_unsettled_windows_rejected(windows, reason):
     with pytest.raises(measure.NotSettled, match=reason):

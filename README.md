@@ -35,17 +35,19 @@ whichever supply is up.
 
 The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
-schematic (no layout is drawn yet), made by the CI run of this version
-(`bash .ci/run` in a clean clone, which ran `signoff run
-signoff/bayrex.toml` at tt, ss_cold and ff_hot and ended SIGNOFF OPEN). The
-worst corner is named, with the typical figure beside it where it differs.
+schematic of the first-cut array (no layout is drawn yet). The sensitivity,
+PCE and leakage figures come from `signoff sim` runs of this version at
+each corner on 2026-12-20; the lock, timing and block figures come from
+the CI run of the previous version, whose benches for those rows are
+unchanged in what they measure. The worst corner is named, with the
+typical figure beside it where it differs.
 
 | Row | Limit | Figure (worst corner; tt) | State |
 |---|---|---|---|
-| sensitivity | at least 10 nA | -820 nA (ff_hot); -126 nA | pending |
-| pce_low | at least 12% | 0.17% (ss_cold); 0.49% | pending |
-| pce_high | at least 25% | 3.5% (ss_cold); 4.7% | pending |
-| leakage | at most 100 nA, ff_hot | 1083 nA | pending |
+| sensitivity | at least 10 nA | 11.5 nA settled estimate (ss_cold); not settled at tt (+126 to +143 nA over 2.4 us) | pending |
+| pce_low | at least 12% | 0.18% (ss_cold); 0.58% to 0.88% | pending |
+| pce_high | at least 25% | 4.0% (ss_cold); 4.7% | pending |
+| leakage | at most 100 nA, ff_hot | 1083 nA (array 1369 nA drawn, VMAX selector 299 nA pushed in) | pending |
 | lock_low | ratio at least 0.90 | 0.898 (ff_hot); 1.0, locked blind | pending |
 | lock_high | ratio at least 0.90 | 0.957 (ff_hot); 1.0, locked blind | met |
 | lock_low_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five samples, locked blind | met |
@@ -58,7 +60,7 @@ worst corner is named, with the typical figure beside it where it differs.
 | logic_bench, logic_reset | 0 | benches not built | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
 | pce_high_stretch (stretch) | at least 35%, tt | 4.7% | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | -25 nA | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | first cut, not rerun | not met |
 
 The project's own rows, from the design review and the block budgets, are
 given next.
@@ -66,18 +68,26 @@ given next.
 | Row | Limit | Figure (worst corner) | State |
 |---|---|---|---|
 | lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 at every corner | pending |
-| novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot) | pending |
+| lock_low_informed, lock_high_informed | locked count's trial crossed | timed out at every corner | pending |
+| sense_settled | gap at most 0.5 nA | 70 nA (ff_hot), 1.6 nA (ss_cold), none at tt | pending |
+| pce_low_settled, pce_high_settled | gap at most 0.2 points | 0.73 (low, ff_hot), 0.50 (high, ss_cold) | pending |
+| device_stress | at most 1.95 V | parked pump nodes float at 0 dBm | pending |
+| novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot); 4.8 uA (tt) | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
-| clkstop_current | at most 50 nA | 453 nA (ff_hot) | pending |
+| clkstop_current | at most 50 nA | 438 nA (ff_hot, read at 10 us) | pending |
+| clkstop_settled | drift within 1 nA | -0.09 nA (ff_hot) | met |
 | vmax_tracking | at most 100 mV | 161 mV (ss_cold); 7 mV | pending |
 | comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
-| divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90005, 0.80025 | met |
+| divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90007, 0.80030 | met |
 | limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.668 V (ff_hot), 1.933 V (ss_cold) | met |
 | limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 210 nA, 12.7 nA (ff_hot) | pending |
 
 The lock rows hold only because every trial times out and the range's
-largest count happens to be the best one at most corners; the timeout rows
-show this. Design failures and their causes are kept in
+largest count happens to be the best one at most corners; the timeout and
+informed rows show this. The lock benches read their PCE over one window
+after 400 ns, as before, to keep their CPU time, so their PCE is not shown
+settled; the PCE benches read three windows and show how far the first-cut
+figures still move. The redesign of the stage and its attempts are in
 `doc/failures.rst`, and the review findings in `doc/design_review.rst`.
 
 ## 3. Using it
@@ -110,18 +120,19 @@ The lock times come from the CI run.
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| sense, sense_m20 | tt | 100 s each |
-| pce_low | tt | 170 s (nine array runs) |
-| pce_high | tt | 190 s (nine array runs) |
+| sense, sense_m20 | tt | about 8 min each (2.4 us, three windows) |
+| pce_low | tt | about 11 min (nine array runs, three windows; eight runs sharing the cores) |
+| pce_high | tt | about 9 min (nine array runs, three windows; eight runs sharing the cores) |
 | leak | ff_hot | 31 s (six counts) |
 | lock_low | tt | about 33 min (30 min whole circuit to LOCK at 16.5 us, 3 min PCE runs) |
 | lock_high | tt | about 45 min, with eight runs sharing eight cores |
 | bias_start | tt | 7 s |
 | vmax | tt | 405 s |
 | novdd | tt | 272 s |
-| clkstop | tt | 28 s |
+| clkstop | tt | 59 s (10 us) |
 | vmax_track | tt | 15 s |
-| comp | tt | 23 s |
+| comp | tt | 13 s |
+| divider | tt | 21 s |
 
 The whole circuit (about 190 transistors, the logic through d_cosim) runs at
 about 110 s of CPU per simulated microsecond with a 40 ps step. Every lock
@@ -143,8 +154,8 @@ The repository is laid out as follows.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `rtl/` | search logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE and lock benches) |
-| `bayrex/` | `measure.py`, the PCE, input-impedance and charge-time extraction |
+| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `crossed.py` (crossed-corner runs) |
+| `bayrex/` | `measure.py`, the PCE, input-impedance, charge-time, settling and terminal-stress extraction |
 | `tests/` | unit tests and the inputs they write (`tests/cases/`) |
 | `signoff/` | `bayrex.toml`, the locked `bayrex.limits.toml`, `pending` |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, crossed-corner table |
