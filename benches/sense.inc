@@ -26,7 +26,7 @@ Vhold   vrf    0      1.0
 set num_threads=1
 set numdgt=10
 save i(Vhold)
-tran 20p 2.4u 0 20p
+tran 40p 2.4u 0 40p
 
 * three equal windows of 540 RF cycles after 0.6 us
 * The stage outputs settle with time constants of 2 to 4 us, so the settled

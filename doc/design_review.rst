@@ -153,11 +153,13 @@ first circuit was measured.
    * - DR-12
      - Parked pump nodes overstress their devices in the high range.
      - serious
-     - Open. The device-stress bench is built and holds a project row at
-       1.95 V. Holding parked pump nodes at VSS was tried in the integrated
-       array (failure note 18) and costs about 0.3 mW at 0 dBm in the
-       switches.
-     - stress (device_stress)
+     - Open. The device-stress bench is built and reads 2.95 V at tt on the
+       first-cut array (stage 1's clamp-gate pull-up, EN low, three stages,
+       unloaded). It has no row in the sign-off yet because it costs about
+       36 CPU-minutes a corner. Holding parked pump nodes at VSS was tried
+       in the integrated array (failure note 18) and costs about 0.3 mW at
+       0 dBm in the switches.
+     - stress bench (signoff sim), pending item device_stress
    * - DR-13
      - Parked wide slices take most of the low-range C_in budget.
      - serious

@@ -228,3 +228,16 @@ from VMAX at those levels. Causes: the pump diodes' wells on VMAX gave them
 a reverse body bias, and the clamp diode on its output loaded it. The next
 attempt puts each diode's well on its own output node and senses with a
 mirror against a current, not a threshold.
+
+20. Terminal voltages above 1.95 V at 0 dBm (open)
+==================================================
+
+The device-stress bench (seven cases at 0 dBm in the high range, counts 1
+to 3 loaded and unloaded and EN low) read 2.64 V to 2.95 V at tt on the
+first-cut array, the worst on stage 1's clamp-gate park pull-up from drain
+to gate with EN low, three stages and no load. The running stage's clamp
+gate follows its pump node to -0.91 V while the pull-up's gate and source
+sit on VMAX, which parked stage outputs pump to 2.03 V to 2.11 V. Parked
+stage 6's pump node swings from 0.45 V to 2.88 V, so its steering nfet sees
+up to 2.89 V from gate to body. Cause: parked pump nodes swing freely (DR-12).
+State: open, for the array redesign.

@@ -71,7 +71,7 @@ given next.
 | lock_low_informed, lock_high_informed | locked count's trial crossed | timed out at every corner | pending |
 | sense_settled | gap at most 0.5 nA | 70 nA (ff_hot), 1.6 nA (ss_cold), none at tt | pending |
 | pce_low_settled, pce_high_settled | gap at most 0.2 points | 0.73 (low, ff_hot), 0.50 (high, ss_cold) | pending |
-| device_stress | at most 1.95 V | parked pump nodes float at 0 dBm | pending |
+| device stress (no row yet) | at most 1.95 V | 2.95 V (tt, helper run of the stress bench) | pending part |
 | novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot); 4.8 uA (tt) | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
 | clkstop_current | at most 50 nA | 438 nA (ff_hot, read at 10 us) | pending |
@@ -120,7 +120,8 @@ The lock times come from the CI run.
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| sense, sense_m20 | tt | about 8 min each (2.4 us, three windows) |
+| sense, sense_m20 | tt | about 27 min each at 4 us and 20 ps (helper run); now 2.4 us at 40 ps |
+| stress | tt | about 44 min (seven cases) |
 | pce_low | tt | about 11 min (nine array runs, three windows; eight runs sharing the cores) |
 | pce_high | tt | about 9 min (nine array runs, three windows; eight runs sharing the cores) |
 | leak | ff_hot | 31 s (six counts) |
