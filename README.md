@@ -142,6 +142,8 @@ reaches the window, so a whole `signoff run` with its 16 lock runs (three
 corners and five mismatch samples for each range) took 91 minutes on eight
 cores in CI, far over the 30-minute aim and within the 120-minute limit.
 
+The sensitivity benches use a 40 ps step: a 4 us helper run at ss_cold read 10.24 nA with it against 10.31 nA with 20 ps.
+
 The PCE runs use a 20 ps step. One schematic comparison at tt found that a 40 ps step
 moves PCE by 0.05 points in the high range (4.681% against 4.734%, three
 stages) and 0.002 points in the low range (0.4927% against 0.4950%, six
