@@ -36,8 +36,9 @@ whichever supply is up.
 The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
 schematic of the first-cut array (no layout is drawn yet). The sensitivity,
-PCE and leakage figures come from `signoff sim` runs of this version at
-each corner on 2026-12-20; the lock, timing and block figures come from
+PCE and leakage figures come from `signoff sim` runs at each corner on
+2026-12-20 and agree with the CI rehearsal run on a clean clone of this
+version's parent (commit 5166ba4); the lock, timing and block figures come from
 the CI run of the previous version, whose benches for those rows are
 unchanged in what they measure. The worst corner is named, with the
 typical figure beside it where it differs.
@@ -45,8 +46,8 @@ typical figure beside it where it differs.
 | Row | Limit | Figure (worst corner; tt) | State |
 |---|---|---|---|
 | sensitivity | at least 10 nA | 11.5 nA settled estimate (ss_cold); not settled at tt (+126 to +143 nA over 2.4 us) | pending |
-| pce_low | at least 12% | 0.18% (ss_cold); 0.58% to 0.88% | pending |
-| pce_high | at least 25% | 4.0% (ss_cold); 4.7% | pending |
+| pce_low | at least 12% | 0.18% (ss_cold); not settled at tt (0.45% to 0.58% over three windows) | pending |
+| pce_high | at least 25% | 4.7% (tt); not settled at ss_cold (3.46% to 3.50%) | pending |
 | leakage | at most 100 nA, ff_hot | 1083 nA (array 1369 nA drawn, VMAX selector 299 nA pushed in) | pending |
 | lock_low | ratio at least 0.90 | 0.898 (ff_hot); 1.0, locked blind | pending |
 | lock_high | ratio at least 0.90 | 0.957 (ff_hot); 1.0, locked blind | met |
@@ -70,7 +71,7 @@ given next.
 | lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 at every corner | pending |
 | lock_low_informed, lock_high_informed | locked count's trial crossed | timed out at every corner | pending |
 | sense_settled | gap at most 0.5 nA | 70 nA (ff_hot), 1.6 nA (ss_cold), none at tt | pending |
-| pce_low_settled, pce_high_settled | gap at most 0.2 points | 0.73 (low, ff_hot), 0.50 (high, ss_cold) | pending |
+| pce_low_settled, pce_high_settled | gap at most 0.2 points | 0.73 (low, ff_hot); no settled value at tt (low) and ss_cold (high) | pending |
 | device stress (no row yet) | at most 1.95 V | 2.95 V (tt, helper run of the stress bench) | pending part |
 | novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot); 4.8 uA (tt) | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
