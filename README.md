@@ -37,8 +37,8 @@ The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
 schematic of the first-cut array (no layout is drawn yet). The sensitivity,
 PCE and leakage figures come from `signoff sim` runs at each corner on
-2026-12-20 and agree with the CI rehearsal run on a clean clone of this
-version's parent (commit 5166ba4); the lock, timing and block figures come from
+2026-12-20 and agree with the CI rehearsal run on a clean clone of an
+earlier commit of this change (5166ba4); the lock, timing and block figures come from
 the CI run of the previous version, whose benches for those rows are
 unchanged in what they measure. The worst corner is named, with the
 typical figure beside it where it differs.
