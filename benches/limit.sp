@@ -35,6 +35,11 @@ meas tran vrf_half_v avg v(vrf) from=28u to=30u
 meas tran restep max v(vrf) from=30u to=40u
 meas tran settled avg v(vrf) from=38u to=40u
 
+* settling after the step down and the step up
+meas tran dip min v(vrf) from=20u to=30u
+meas tran ring_down pp v(vrf) from=25u to=30u
+meas tran ring_up pp v(vrf) from=35u to=40u
+
 * shunt current while the 0.5 V/us ramp passes 1.2 V
 meas tran t12 when v(vrf)=1.2 rise=1
 meas tran iramp find i(Vsense) at=t12
@@ -49,11 +54,17 @@ meas tran i15 avg i(V15) from=1u to=40u
 
 let vrf_ripple_mv = ripple * 1e3
 let vrf_step_over_mv = (restep - settled) * 1e3
+let vrf_step_under_mv = (vrf_half_v - dip) * 1e3
+let vrf_ring_down_mv = ring_down * 1e3
+let vrf_ring_up_mv = ring_up * 1e3
 let iramp12_na = iramp * 1e9
 let ileak12_na = -i12 * 1e9
 let ileak15_na = -i15 * 1e9
 echo vrf_ripple_mv = $&vrf_ripple_mv
 echo vrf_step_over_mv = $&vrf_step_over_mv
+echo vrf_step_under_mv = $&vrf_step_under_mv
+echo vrf_ring_down_mv = $&vrf_ring_down_mv
+echo vrf_ring_up_mv = $&vrf_ring_up_mv
 echo iramp12_na = $&iramp12_na
 echo ileak12_na = $&ileak12_na
 echo ileak15_na = $&ileak15_na
