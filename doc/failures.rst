@@ -130,17 +130,22 @@ devices whose sources or wells sit on VDD: the VMAX selector and the
 VDD-domain discharge buffers are the suspects. State: open; the path has
 not been traced yet.
 
-13. Limiter idle current at ff_hot (open)
-=========================================
+13. Limiter idle current at ff_hot (fixed)
+==========================================
 
-The limiter holds V_RF between 1.67 V and 1.93 V at 0.5 mA and is stable
-at every corner, but draws 210 nA at 1.5 V and 12.7 nA at 1.2 V at ff_hot,
-against 50 nA and 5 nA. Cause: the diode-stack detector's trip point moves
-0.16 V over the corners, and a stack that meets both the clamp at ss_cold
-and the idle current at ff_hot needs a current ratio of 56 over that span
-where the best stacks give 52. A slower detector met the idle current but
-peaked at 2.08 V to 2.29 V and oscillated. State: open; the next attempt is
-a detector with a corner-stable reference.
+The first limiter held V_RF between 1.67 V and 1.93 V at 0.5 mA and was
+stable at every corner, but drew 210 nA at 1.5 V and 12.7 nA at 1.2 V at
+ff_hot, against 50 nA and 5 nA. Cause: the diode-stack detector's trip point
+moves 0.16 V over the corners, and a stack that meets both the clamp at
+ss_cold and the idle current at ff_hot needs a current ratio of 56 over that
+span where the best stacks give 52. A slower detector met the idle current
+but peaked at 2.08 V to 2.29 V and oscillated. Fix: the clamp detector's
+stack is switched off below the clamp by a second, longer stack of the same
+kind at a few nA, whose trip follows the clamp over the corners, and a
+0.2 pF feed-forward capacitor from V_RF turns it on during fast rises. The
+schematic runs of the limit bench (``signoff sim`` at tt, ss_cold and
+ff_hot) read 23.0 nA at 1.5 V and 2.05 nA at 1.2 V at ff_hot. The settled clamp is lowest at ff_hot (1.671 V) and the peak
+highest at ss_cold (1.939 V).
 
 14. Sensitivity read with its sign inverted and before it settled (fixed)
 =========================================================================
@@ -241,3 +246,18 @@ sit on VMAX, which parked stage outputs pump to 2.03 V to 2.11 V. Parked
 stage 6's pump node swings from 0.45 V to 2.88 V, so its steering nfet sees
 up to 2.89 V from gate to body. Cause: parked pump nodes swing freely (DR-12).
 State: open, for the array redesign.
+
+21. Limiter enable stacks swing past the rails in transient (open)
+==================================================================
+
+While the limit bench ramps V_RF at 0.5 V/us, the nodes between the series
+l=20 devices of the limiter's enable detector read -3.4 V to +3.1 V for
+about 1 us at tt, and -3.6 V to +3.0 V at ff_hot. The faster low-range rise
+(22 pF) gives -5.8 V to +4.8 V. A DC sweep of the same cell holds them
+within 0.1 V of their ends, and at tt a ten times smaller step or
+trapezoidal integration gives the same excursions, so they come from the
+model's quasi-static charge partition on gates of 8 um2 to 20 um2 that carry only pA,
+not from the integration. EN and V_RF move smoothly through it, and the
+idle instances, held at DC, show none. The device-stress bench will read
+these nodes as overstress. State: open. One device per branch is not
+possible because the kit's models end at l=20 um.

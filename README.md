@@ -80,8 +80,8 @@ given next.
 | vmax_tracking | at most 100 mV | 161 mV (ss_cold); 7 mV | pending |
 | comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
 | divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90007, 0.80030 | met |
-| limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.668 V (ff_hot), 1.933 V (ss_cold) | met |
-| limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 210 nA, 12.7 nA (ff_hot) | pending |
+| limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.671 V (ff_hot), 1.939 V (ss_cold) | met |
+| limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 23.0 nA, 2.05 nA (ff_hot) | met |
 
 The lock rows hold only because every trial times out and the range's
 largest count happens to be the best one at most corners; the timeout and
@@ -90,6 +90,12 @@ after 400 ns, as before, to keep their CPU time, so their PCE is not shown
 settled; the PCE benches read three windows and show how far the first-cut
 figures still move. The redesign of the stage and its attempts are in
 `doc/failures.rst`, and the review findings in `doc/design_review.rst`.
+
+The four limiter rows of the second table are schematic figures from
+`signoff sim signoff/bayrex.toml limit --corner C` at each of the three
+corners, run on the limiter with the enable-gated detector. The
+limiter_peak row of the first table comes from the vmax bench on the
+earlier limiter and was not rerun with the new one.
 
 ## 3. Using it
 
