@@ -47,12 +47,14 @@ meas tran iramp find i(Vsense) at=t12
 * low range
 meas tran vrf_low_peak_v max v(vrflow) from=1u to=40u
 meas tran vrf_low_clamp_v avg v(vrflow) from=38u to=40u
+meas tran low_ripple pp v(vrflow) from=30u to=40u
 
 * idle current
 meas tran i12 avg i(V12) from=1u to=40u
 meas tran i15 avg i(V15) from=1u to=40u
 
 let vrf_ripple_mv = ripple * 1e3
+let vrf_low_ripple_mv = low_ripple * 1e3
 let vrf_step_over_mv = (restep - settled) * 1e3
 let vrf_step_under_mv = (vrf_half_v - dip) * 1e3
 let vrf_ring_down_mv = ring_down * 1e3
@@ -61,6 +63,7 @@ let iramp12_na = iramp * 1e9
 let ileak12_na = -i12 * 1e9
 let ileak15_na = -i15 * 1e9
 echo vrf_ripple_mv = $&vrf_ripple_mv
+echo vrf_low_ripple_mv = $&vrf_low_ripple_mv
 echo vrf_step_over_mv = $&vrf_step_over_mv
 echo vrf_step_under_mv = $&vrf_step_under_mv
 echo vrf_ring_down_mv = $&vrf_ring_down_mv
