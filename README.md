@@ -82,6 +82,7 @@ given next.
 | divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90007, 0.80030 | met |
 | limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.671 V (ff_hot), 1.939 V (ss_cold) | met |
 | limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 23.0 nA, 2.05 nA (ff_hot) | met |
+| limiter_stable_low | at most 10 mV | 1.13 mV (ff_hot) | met |
 
 The lock rows hold only because every trial times out and the range's
 largest count happens to be the best one at most corners; the timeout and
@@ -91,7 +92,7 @@ settled; the PCE benches read three windows and show how far the first-cut
 figures still move. The redesign of the stage and its attempts are in
 `doc/failures.rst`, and the review findings in `doc/design_review.rst`.
 
-The four limiter rows of the second table are schematic figures from
+The five limiter rows of the second table are schematic figures from
 `signoff sim signoff/bayrex.toml limit --corner C` at each of the three
 corners, run on the limiter with the enable-gated detector. The
 limiter_peak row of the first table comes from the vmax bench on the
