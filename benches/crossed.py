@@ -2,20 +2,26 @@
 # ---------------------------------------------------------------------------
 # crossed.py  short benches at crossed corners, outside CI
 # ---------------------------------------------------------------------------
-"""python3 benches/crossed.py [--benches comp,leak] [--crossings tt_1v62,sf] [--out doc/crossed.rst]
+"""python3 benches/crossed.py [--benches comp,leak] [--crossings tt_1v62,sf] [--jobs 3]
+                           [--skip leak,sense=REASON] [--out doc/crossed.rst]
 
 A crossing whose process and passive corners match a corner of the
 configuration runs through signoff sim with --at. The others get a header
 written here from the PDK's combined models, in the form that signoff sim
-uses, and run as plain ngspice decks with the bench's post script.
+uses, and run as plain ngspice decks with the bench's post script. Their
+figures are held to the rows' bounds here, because signoff sim does not
+see them.
 """
 
 import argparse
 import collections
+import concurrent.futures
+import math
 import os
 import pathlib
 import re
 import shlex
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -40,7 +46,8 @@ CROSSINGS = [
 ]
 BENCHES = ["comp", "bias_start", "divider", "limit", "vmax_track", "leak", "sense"]
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})((?:\s+(?:at|from|to)\s*=\s*{NUMBER})*)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|^error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such command|Undefined parameter|Unable to open|failed!|Too (few|many) parameters", re.M)
 
@@ -54,8 +61,7 @@ def configuration():
     rows = collections.defaultdict(list)
     for row in limits.get("spec", []) + main.get("spec", []):
         bench, _, figure = row["figure"].partition(".")
-        if figure not in rows[bench]:
-            rows[bench].append(figure)
+        rows[bench].append(dict(row, figure=figure))
     # corner parameters other than the supply are the same at every corner
     params = corners[0].get("params", {})
     return corners, benches, rows, main["library"]["cells"], main.get("spice", {}).get("init", []), params
@@ -132,13 +138,19 @@ def own_run(crossing, bench, entry, cells, init, params, folder):
 
 
 # ---------------------------------------------------------------- signoff run
-def signoff_run(crossing, corner, bench, folder):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "--out", str(folder)]
-    if crossing.vdd != corner["vdd"]:
+def uses_supply(entry):
+    return "deck" not in entry or re.search(r"\{[^}]*\bvdd\b", (ROOT / entry["deck"]).read_text()) is not None
+
+
+def signoff_run(crossing, corner, bench, entry, folder):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "-j", "1", "--out", str(folder)]
+    # signoff sim refuses a supply that the deck never reads (the limiter runs from V_RF)
+    if crossing.vdd != corner["vdd"] and uses_supply(entry):
         command += ["--at", f"vdd={crossing.vdd}"]
     if crossing.temp != corner["temp"]:
         command += ["--at", f"temp={crossing.temp}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "signoff.log").write_text(shlex.join(command) + "\n" + done.stdout + done.stderr)
     verdicts = [line[4:] for line in done.stdout.splitlines() if line.startswith("row ")]
     summaries = [line.split(": ", 1)[-1] for line in done.stdout.splitlines() if line.startswith(f"{bench} ")]
@@ -155,12 +167,68 @@ def figures_of(folder):
         for line in log.read_text(errors="replace").splitlines():
             match = VALUE.match(line)
             if match:
-                found[match[1].lower()] = float(match[2])
+                found.setdefault(match[1].lower(), []).append(float(match[2]))
     return found
 
 
+def missed(verdict):
+    if verdict == "no VDD in this bench":
+        return False
+    return not re.search(r"\bmet\b", verdict) or re.search(r"\bnot met\b|\bmiss|\bfail", verdict, re.I)
+
+
+def shown(values):
+    low, high = min(values), max(values)
+    return f"{low:.5g}" if f"{low:.5g}" == f"{high:.5g}" else f"{low:.5g} to {high:.5g}"
+
+
+# ---------------------------------------------------------------- own verdicts
+def judge(rows, figures):
+    """Verdicts for a crossing that signoff sim cannot run, from the rows' own bounds."""
+    verdicts = []
+    for row in rows:
+        if row.get("stretch") or "corners" in row or row["figure"] not in figures:
+            continue
+        values = figures[row["figure"]]
+        unit = f" {row['unit']}" if "unit" in row else ""
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
+        met = all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in values)
+        verdicts.append(f"{row['name']}, {'met' if met else 'NOT met'} here: {shown(values)}{unit} ({', '.join(bounds)})")
+    return verdicts
+
+
+# ---------------------------------------------------------------- one run
+def run_one(crossing, corner, bench, entries, rows, cells, init, params, own):
+    folder = BUILD / f"{bench}.{crossing.name}{'.own' * own}"
+    # no figure of an earlier run may stand in for this one
+    shutil.rmtree(folder, ignore_errors=True)
+    if corner:
+        failure, verdicts = signoff_run(crossing, corner, bench, entries[bench], folder)
+    else:
+        try:
+            failure = own_run(crossing, bench, entries[bench], cells, init, params, folder)
+        except (OSError, RuntimeError) as error:
+            failure = str(error)
+        verdicts = []
+    figures = figures_of(folder) if folder.exists() else {}
+    names = [row["figure"] for row in rows.get(bench, [])]
+    wanted = names + [name for name in figures if "gap" in name]
+    picked = {name: figures[name] for name in dict.fromkeys(wanted) if name in figures}
+    if not failure and (absent := [name for name in dict.fromkeys(names) if name not in figures]):
+        failure = f"no figure {', '.join(absent)}"
+    if not failure and not corner:
+        verdicts = judge(rows.get(bench, []), figures)
+    if not uses_supply(entries[bench]):
+        verdicts = ["no VDD in this bench"] + verdicts
+    return bench, crossing.name, picked, failure, verdicts
+
+
 # ---------------------------------------------------------------- table
-def write_table(path, command, results, crossings):
+def write_table(path, command, results, crossings, skipped):
     lines = [
         "Crossed corners",
         "===============",
@@ -169,7 +237,8 @@ def write_table(path, command, results, crossings):
         "passive corner that the specification's ranges allow, outside CI. A crossing whose",
         "process and passive corner match a corner of the sign-off configuration ran through",
         "``signoff sim`` with ``--at``, and the others ran with a model header written from",
-        "the PDK's combined models. Every figure is from the schematic. This file was written by",
+        "the PDK's combined models and were held to the rows' bounds by the runner itself.",
+        "Every figure is from the schematic. This file is generated, and was written by",
         "",
         f"    {command}",
         "",
@@ -187,17 +256,41 @@ def write_table(path, command, results, crossings):
         "     - Temperature (C)",
         "     - Resistors and capacitors",
         "     - Run by",
+        "     - Benches",
     ]
-    for crossing, how in crossings:
+    for crossing, how, benches in crossings:
         lines += [f"   * - {crossing.name}", f"     - {crossing.process}", f"     - {crossing.vdd:g}",
-                  f"     - {crossing.temp:g}", f"     - {crossing.rescap}", f"     - {how}"]
+                  f"     - {crossing.temp:g}", f"     - {crossing.rescap}", f"     - {how}",
+                  f"     - {', '.join(benches)}"]
+    if skipped:
+        lines += [
+            "",
+            "2. Benches not run",
+            "------------------",
+            "",
+            "The benches below were not run at any crossing, so their rows are not shown",
+            "beyond the sign-off corners.",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Bench",
+            "     - Reason",
+        ]
+        for bench, reason in skipped.items():
+            lines += [f"   * - {bench}", f"     - {reason}"]
+    number = 3 if skipped else 2
+    misses = [(bench, crossing, verdict) for bench, crossing, _, failure, verdicts in results
+              for verdict in verdicts if missed(verdict)]
+    failed = [(bench, crossing, failure) for bench, crossing, _, failure, _ in results if failure]
     lines += [
         "",
-        "2. Results",
+        f"{number}. Results",
         "----------",
         "",
-        "Each bench's row figures are given below, with the verdicts that ``signoff sim`` printed",
-        "where it ran the crossing. A run that failed is listed with its cause.",
+        "Each bench's row figures are given below with their verdicts. A run that failed is",
+        f"listed with its cause. Of {len(results)} runs, {len(failed)} failed and {len(misses)} "
+        f"row{'s' * (len(misses) != 1)} {'were' if len(misses) != 1 else 'was'} not met.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -208,10 +301,11 @@ def write_table(path, command, results, crossings):
         "     - Verdicts or failure",
     ]
     for bench, crossing, figures, failure, verdicts in results:
-        shown = ", ".join(f"{name} {value:.5g}" for name, value in figures.items()) or "none"
+        listed = ", ".join(f"{name} {shown(values)}" for name, values in figures.items()) or "none"
         remark = f"failed: {failure}" if failure else "; ".join(verdicts) or "no row at this bench"
-        lines += [f"   * - {bench}", f"     - {crossing}", f"     - {shown}", f"     - {remark}"]
+        lines += [f"   * - {bench}", f"     - {crossing}", f"     - {listed}", f"     - {remark}"]
     path.write_text("\n".join(lines) + "\n")
+    return failed, misses
 
 
 def main(argv=None):
@@ -220,6 +314,9 @@ def main(argv=None):
     parser.add_argument("--crossings", default=",".join(crossing.name for crossing in CROSSINGS))
     parser.add_argument("--out", default="doc/crossed.rst")
     parser.add_argument("--own-header", action="store_true", help="write the header here for every crossing")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time, each one ngspice process")
+    parser.add_argument("--skip", action="append", default=[], metavar="BENCH[,BENCH]=REASON",
+                        help="benches left out, with the reason the table gives")
     arguments = parser.parse_args(argv)
     command = shlex.join(["python3", "benches/crossed.py", *(argv if argv is not None else sys.argv[1:])])
 
@@ -229,39 +326,44 @@ def main(argv=None):
     if None in chosen or not chosen:
         print(f"crossings are: {', '.join(known)}", file=sys.stderr)
         return 2
-    benches = arguments.benches.split(",")
-    if unknown := [name for name in benches if name not in entries or "deck" not in entries[name]]:
+    benches = [name for name in arguments.benches.split(",") if name]
+    skipped = {}
+    for item in arguments.skip:
+        names, equals, reason = item.partition("=")
+        if not equals or not reason.strip():
+            print(f"--skip needs BENCH=REASON: {item}", file=sys.stderr)
+            return 2
+        skipped.update({name: reason.strip() for name in names.split(",")})
+    if overlap := [name for name in benches if name in skipped]:
+        print(f"both run and skipped: {', '.join(overlap)}", file=sys.stderr)
+        return 2
+    if unknown := [name for name in benches + list(skipped) if name not in entries or "deck" not in entries[name]]:
         print(f"not a deck bench of {CONFIG}: {', '.join(unknown)}", file=sys.stderr)
         return 2
+    skipped.update({name: "not asked for on this command" for name in BENCHES
+                    if name not in benches and name not in skipped})
 
-    results, plan, failures = [], [], 0
+    plan, jobs = [], []
     for crossing in chosen:
         corner = None if arguments.own_header else matching_corner(crossing, corners)
-        plan.append((crossing, f"signoff sim, {corner['name']}" if corner else "own header"))
-        for bench in benches:
-            if crossing.benches and bench not in crossing.benches:
-                continue
-            folder = BUILD / f"{bench}.{crossing.name}{'.own' * arguments.own_header}"
-            print(f"{bench} at {crossing.name} ...", flush=True)
-            if corner:
-                failure, verdicts = signoff_run(crossing, corner, bench, folder)
-            else:
-                try:
-                    failure, verdicts = own_run(crossing, bench, entries[bench], cells, init, params, folder), []
-                except (OSError, RuntimeError) as error:
-                    failure, verdicts = str(error), []
-            figures = figures_of(folder)
-            wanted = rows.get(bench, []) + [name for name in figures if "gap" in name]
-            shown = {name: figures[name] for name in dict.fromkeys(wanted) if name in figures}
-            if not failure and len(shown) < len(rows.get(bench, [])):
-                failure = f"no figure {', '.join(name for name in rows[bench] if name not in figures)}"
-            failures += bool(failure)
-            results.append((bench, crossing.name, shown, failure, verdicts))
-            print(f"    {failure or 'ran'}: {shown}", flush=True)
+        here = [bench for bench in benches if not crossing.benches or bench in crossing.benches]
+        plan.append((crossing, f"signoff sim, {corner['name']}" if corner else "own header", here))
+        jobs += [(crossing, corner, bench) for bench in here]
 
-    write_table(ROOT / arguments.out, command, results, plan)
-    print(f"{len(results)} runs, {failures} failed; table in {arguments.out}")
-    return 1 if failures else 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = [pool.submit(run_one, crossing, corner, bench, entries, rows, cells, init, params,
+                               arguments.own_header) for crossing, corner, bench in jobs]
+        results = []
+        for future in futures:
+            result = future.result()
+            results.append(result)
+            bench, crossing, figures, failure, verdicts = result
+            remark = failure or "; ".join(verdict for verdict in verdicts if missed(verdict)) or "ran"
+            print(f"{bench} at {crossing}: {remark}", flush=True)
+
+    failed, misses = write_table(ROOT / arguments.out, command, results, plan, skipped)
+    print(f"{len(results)} runs, {len(failed)} failed, {len(misses)} rows not met; table in {arguments.out}")
+    return 1 if failed or misses else 0
 
 
 if __name__ == "__main__":
