@@ -261,3 +261,55 @@ not from the integration. EN and V_RF move smoothly through it, and the
 idle instances, held at DC, show none. The device-stress bench will read
 these nodes as overstress. State: open. One device per branch is not
 possible because the kit's models end at l=20 um.
+
+22. Limiter at crossed resistor corners (open)
+==============================================
+
+At the crossings of the crossed-corner table the limiter peaks at 1.963 V
+at ss, 0 C with low resistors (against 1.95 V), and draws 52.7 nA at
+1.5 V at ff, 70 C with high resistors (against 50 nA). Cause: both
+detectors turn a stack current into a voltage across res_xhigh_po, whose
+sheet resistance moves 15% either way independently of the transistors. Low
+resistance delays the shunt gate, and high resistance raises EN at 1.5 V so
+that the clamp stack is partly on. The attempts below are schematic runs of
+the limit bench at 13 combinations of process, temperature and resistor
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - RE 35 Mohm in place of 41 Mohm
+     - 29.4 nA at ff, 70 C, high resistors, but the 22 pF clamp oscillates
+       by 208 mV to 493 mV at ss, 70 C
+   * - 2:1 copy into 2.5 Mohm, for a faster gate
+     - peak 1.923 V at ss, 0 C, low resistors, but the 22 pF clamp
+       oscillates by 380 mV to 540 mV at every corner tried
+   * - shunt w=16 l=0.4 in place of w=20 l=0.5
+     - peak 1.944 V, but the 22 pF clamp oscillates at 70 C
+   * - MEN l=2
+     - 46.5 nA, but the peak rises to 1.967 V
+   * - 18 fF to 98 fF from V_RF to the shunt gate
+     - the peak rises to 1.976 V to 2.011 V
+
+The row limiter_stable_low now holds the 22 pF ripple, so the oscillation
+cannot pass unseen. State: open. The next attempt is a detector whose trip
+depends on a resistor ratio, not on a resistor value.
+
+23. Comparator delay match at the fs corner (open)
+==================================================
+
+At fs, 1.8 V and 27 C the two comparators' delays differ by 139 ns
+(against 50 ns): 190 ns and 291 ns rising, 164 ns and 303 ns falling. The
+static thresholds are within 1 mV of the ladder taps. Cause: at fs the
+swing clamp, an nfet_01v8_lvt diode from FIRST to MIRROR with its body on
+VSS, does not conduct before FIRST reaches the tail. FIRST of the 0.6 V
+comparator then swings 0.2 V further, and the far comparator's tail follows
+the input and kicks the ladder taps through the input gates by up to 20 mV,
+twice the overdrive. A 0.3 pF capacitor on each tap cut the mismatch to
+57 ns but slowed the ladder's settling to 4.5 us, past the 4 us settle time
+of 128 clocks, and a wider clamp slowed both comparators (371 ns at fs).
+State: open. The next attempt is a clamp referred to the tail rather than
+to MIRROR.
+
