@@ -56,7 +56,7 @@ typical figure beside it where it differs.
 | search_time | at most 20 us, tt | 16.5 us | met |
 | control_current | at most 1.5 uA, tt | 0.76 uA | met |
 | bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us | met |
-| limiter_peak | at most 1.98 V | 1.67 V (tt) | met |
+| limiter_peak | at most 1.98 V | 1.69 V (ff_hot); 1.67 V | met |
 | model_agreement | at most 3 pp | model not built | pending |
 | logic_bench, logic_reset | 0 | benches not built | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
@@ -95,8 +95,13 @@ figures still move. The redesign of the stage and its attempts are in
 The five limiter rows of the second table are schematic figures from
 `signoff sim signoff/bayrex.toml limit --corner C` at each of the three
 corners, run on the limiter with the enable-gated detector. The
-limiter_peak row of the first table comes from the vmax bench on the
-earlier limiter and was not rerun with the new one.
+limiter_peak row of the first table was rerun on it with `signoff sim
+signoff/bayrex.toml vmax --corner C` (schematic, first-cut array).
+
+The short benches (comp, bias_start, divider, limit) were also run at
+crossings of process, supply, temperature and resistor corner, in the
+generated table `doc/crossed.rst`. Three rows are missed there and stand in
+`signoff/pending` under the keys `bayrex:crossed:*`.
 
 ## 3. Using it
 
