@@ -28,18 +28,17 @@ F_RF = 900e6
 
 # ---------------------------------------------------------------- ranges
 RANGES = {
-    "low": dict(counts=(6, 5, 4), dbm=-15, load=200e3, c_store=22e-12,
-                match="rf_low.inc", guess=0.8, range_pin=0),
-    "high": dict(counts=(3, 2, 1), dbm=0, load=5.1e3, c_store=1e-9,
-                 match="rf_high.inc", guess=1.0, range_pin=1),
+    "low": dict(counts=(6, 5, 4), dbm=-15, load=200e3, c_store=22e-12, c_pce=2e-12,
+                match="rf_low.inc", guess={6: 0.70, 5: 0.76, 4: 0.82}, range_pin=0),
+    "high": dict(counts=(3, 2, 1), dbm=0, load=5.1e3, c_store=1e-9, c_pce=20e-12,
+                 match="rf_high.inc", guess={3: 0.65, 2: 0.75, 1: 1.05}, range_pin=1),
 }
 
-SETTLE_NS = 150
-LEAD_NS = 50
+LEAD_NS = 250
 WINDOW_CYCLES = 200
 # The lock benches read one window ending here, as the first cut did, to
 # keep their CPU time; their PCE is not shown settled.
-SINGLE_NS = 400
+SINGLE_NS = 600
 # windows that agree this closely (points) count as settled, with their spread as the gap
 FLAT_PP = 0.02
 STEP_PS = 20
@@ -93,6 +92,27 @@ def control_sources(count, vdd):
     return lines
 
 
+# Offsets of each running stage's V_AUX (gr), clamp reference (gh) and clamp
+# gate mean (gc) below its output, from an 8 us sense run at tt. Starting
+# there saves microseconds of settling of the clamp gates.
+STAGE_OFFSETS = dict(gr=0.23, gh=0.19, gc=0.24)
+
+
+def stage_conditions(prefix, count, v_start, vmax):
+    """Initial conditions of the stage outputs and their gate nodes."""
+    conditions = []
+    for stage in range(1, 7):
+        if stage <= count:
+            out = v_start * stage / count
+            conditions.append(f"v({prefix}.out{stage})={out:.4f}")
+            conditions += [f"v({prefix}.xs{stage}.{node})={out - offset:.4f}"
+                           for node, offset in STAGE_OFFSETS.items()]
+        else:
+            conditions.append(f"v({prefix}.out{stage})={vmax:.4f}")
+            conditions += [f"v({prefix}.xs{stage}.{node})={vmax:.4f}" for node in STAGE_OFFSETS]
+    return conditions
+
+
 def array_circuit(settings, count, vdd, v_start):
     """Rectifier with its drivers, VMAX, limiter and discharge, search blocks left out."""
     lines = [
@@ -110,49 +130,29 @@ def array_circuit(settings, count, vdd, v_start):
         "+ tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
         "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 vdd vmax 0",
         "+ parkw1 parkw2 parkw3 parkwb1 parkwb2 parkwb3 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_driver",
-        f"Cstore vrf 0 {settings['c_store']}",
+        f"Cpce vrf 0 {settings['c_pce']}",
         f"Rload vrf vload {settings['load']}",
         "Vload vload 0 0",
     ]
     lines += control_sources(count, vdd)
-    conditions = [f"v(vrf)={v_start:.4f}", f"v(vmax)={max(vdd, v_start):.4f}"]
-    for stage in range(1, 7):
-        level = v_start * stage / count if stage <= count else max(vdd, v_start)
-        conditions.append(f"v(xarr.out{stage})={level:.4f}")
+    vmax = max(vdd, v_start)
+    conditions = [f"v(vrf)={v_start:.4f}", f"v(vmax)={vmax:.4f}"]
+    conditions += stage_conditions("xarr", count, v_start, vmax)
     lines.append(".ic " + " ".join(conditions))
     return lines
 
 
-def net_current(settings, count, vdd, v_start, tag):
-    """Net current into C_store (A) at V_RF near v_start, from a short run."""
-    body = array_circuit(settings, count, vdd, v_start) + [
-        ".control", "set num_threads=1", "set wr_singlescale",
-        f"tran {STEP_PS}p {SETTLE_NS}n 0 {STEP_PS}p",
-        f"wrdata {tag}.txt v(vrf)", ".endc"]
-    folder, _ = run_deck(tag, "\n".join(body))
-    record = measure.read_wrdata(folder / f"{tag}.txt", ["vrf"])
-    t = record["t"]
-    late = t >= t[-1] - 50e-9
-    slope = (record["vrf"][late][-1] - record["vrf"][late][0]) / (t[late][-1] - t[late][0])
-    return settings["c_store"] * slope
-
-
-def settled_voltage(settings, count, vdd, tag):
-    """Secant estimate of the V_RF where the net current into C_store is zero."""
-    first, second = settings["guess"], settings["guess"] + 0.3
-    current_first = net_current(settings, count, vdd, first, f"{tag}_a")
-    current_second = net_current(settings, count, vdd, second, f"{tag}_b")
-    if current_first == current_second:
-        return first
-    estimate = first - current_first * (second - first) / (current_second - current_first)
-    return min(max(estimate, 0.2), 1.9)
-
-
 def pce_at(settings, count, vdd, tag, windows=3):
-    """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles."""
-    v_start = settled_voltage(settings, count, vdd, tag)
+    """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles.
+
+    The run loads V_RF with the range's resistor and a small capacitor, so
+    V_RF settles within the run (time constant 0.1 us to 0.4 us) instead of
+    the 4 us to 5 us of the storage capacitor, whose size bears on the charge
+    time and not on the settled PCE.
+    """
+    v_start = settings["guess"][count]
     span = WINDOW_CYCLES / F_RF
-    stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
+    stop = LEAD_NS * 1e-9 + windows * span if windows == 3 else SINGLE_NS * 1e-9
     body = array_circuit(settings, count, vdd, v_start) + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "save v(vrf) i(Vload) v(pin) i(Vpin)",
@@ -167,7 +167,7 @@ def pce_at(settings, count, vdd, tag, windows=3):
         inside = record["t"] <= end + 0.5 * STEP_PS * 1e-12
         t = record["t"][inside]
         efficiency = measure.pce(t, record["vrf"][inside], record["iload"][inside],
-                                 settings["c_store"], available, F_RF, WINDOW_CYCLES)
+                                 settings["c_pce"], available, F_RF, WINDOW_CYCLES)
         pin = measure.mean_power(t, record["vpin"][inside], record["ipin"][inside],
                                  F_RF, WINDOW_CYCLES)
         readings.append((efficiency, pin))

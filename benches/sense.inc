@@ -19,21 +19,29 @@ XANA rf vrf vdd 0 vref 0 0 0 0
 * ---------------------------------------------------------------- held storage node
 * +i(Vhold) is the current delivered into V_RF
 Vhold   vrf    0      1.0
-.ic v(xana.xarray.out1)=0.1667 v(xana.xarray.out2)=0.3333 v(xana.xarray.out3)=0.5
-+ v(xana.xarray.out4)=0.6667 v(xana.xarray.out5)=0.8333
+* stage nodes as an 8 us run at tt left them, so the run starts near its
+* settled state
+.ic v(xana.xarray.out1)=0.724 v(xana.xarray.out2)=0.78 v(xana.xarray.out3)=0.853 v(xana.xarray.out4)=0.9 v(xana.xarray.out5)=0.955
++ v(xana.xarray.xs1.gr)=0.493 v(xana.xarray.xs1.gh)=0.536 v(xana.xarray.xs1.gc)=0.491
++ v(xana.xarray.xs2.gr)=0.544 v(xana.xarray.xs2.gh)=0.588 v(xana.xarray.xs2.gc)=0.533
++ v(xana.xarray.xs3.gr)=0.611 v(xana.xarray.xs3.gh)=0.655 v(xana.xarray.xs3.gc)=0.591
++ v(xana.xarray.xs4.gr)=0.654 v(xana.xarray.xs4.gh)=0.699 v(xana.xarray.xs4.gc)=0.624
++ v(xana.xarray.xs5.gr)=0.705 v(xana.xarray.xs5.gh)=0.751 v(xana.xarray.xs5.gc)=0.676
++ v(xana.xarray.xs6.gr)=0.767 v(xana.xarray.xs6.gh)=0.813 v(xana.xarray.xs6.gc)=0.732
 
 .control
 set num_threads=1
 set numdgt=10
 save i(Vhold)
-tran 40p 2.4u 0 40p
+tran 40p 5.1u 0 40p
 
-* three equal windows of 540 RF cycles after 0.6 us
-* The stage outputs settle with time constants of 2 to 4 us, so the settled
-* current is extrapolated from the three by the post script.
-meas tran window1 avg i(Vhold) from=0.6u to=1.2u
-meas tran window2 avg i(Vhold) from=1.2u to=1.8u
-meas tran window3 avg i(Vhold) from=1.8u to=2.4u
+* three equal windows of 1350 RF cycles after 0.6 us
+* The slowest stage nodes settle with time constants near 6 us at ss_cold,
+* and shorter windows decay too slowly between them to extrapolate. The
+* settled current is extrapolated from the three by the post script.
+meas tran window1 avg i(Vhold) from=0.6u to=2.1u
+meas tran window2 avg i(Vhold) from=2.1u to=3.6u
+meas tran window3 avg i(Vhold) from=3.6u to=5.1u
 print window1 window2 window3 > sense_windows.txt
 let first_na = window1*1e9
 let second_na = window2*1e9

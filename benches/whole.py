@@ -22,7 +22,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from bayrex import measure  # noqa: E402
 from bayrex.measure import MeasureError  # noqa: E402
-from harvest import RANGES, BenchError, environment, pce_sweep, run_deck  # noqa: E402
+from harvest import RANGES, BenchError, environment, pce_sweep, run_deck, stage_conditions  # noqa: E402
 
 # d_cosim output vectors in port order, most significant bit first
 OUTPUTS = (["parkb6", "parkb5", "parkb4", "parkb3", "parkb2",
@@ -112,6 +112,16 @@ def whole_circuit(vdd, range_level, en_wave, clock_stop_ns=None):
     return lines
 
 
+def divider_nodeset(v_rf):
+    """Starting guesses for the switched-off divider string, which floats at V_RF.
+
+    Without them the operating point at ss_cold wandered far enough for the
+    resistor model's expression to overflow.
+    """
+    nodes = ("tap", "xdiv.split", "xdiv.foot")
+    return ".nodeset " + " ".join(f"v(xana.{node})={v_rf:.4f}" for node in nodes)
+
+
 def lock_deck(settings, vdd, v_start, stop_us):
     range_level = vdd if settings["range_pin"] else 0
     lines = [
@@ -126,9 +136,9 @@ def lock_deck(settings, vdd, v_start, stop_us):
     ]
     count = settings["counts"][0]
     conditions = [f"v(vrf)={v_start:.4f}"]
-    for stage in range(1, count + 1):
-        conditions.append(f"v(xana.xarray.out{stage})={v_start * stage / count:.4f}")
+    conditions += stage_conditions("xana.xarray", count, v_start, max(vdd, v_start))
     lines.append(".ic " + " ".join(conditions))
+    lines.append(divider_nodeset(v_start))
     written = " ".join(LOCK_VECTORS.values())
     lines += [
         ".control", "set num_threads=1", "set wr_singlescale",
@@ -157,6 +167,7 @@ def clkstop_deck(vdd):
         "Vhold vrfs 0 1.0",
         "Rhold vrfs vrf 20k",
         "Cstore vrf 0 22p",
+        divider_nodeset(1.0),
         ".control", "set num_threads=1", "set wr_singlescale",
         "option xtrtol=7",
         f"save {written}",

@@ -1,62 +1,73 @@
 * ---------------------------------------------------------------------------
-* bayrex_stage.spice  threshold-compensated rectifier stage with park switches
+* bayrex_stage.spice  replica-compensated rectifier stage with park
 * ---------------------------------------------------------------------------
-* Pump node X carries p+ diffusion and gates only, so a parked stage can float
-* below ground or above VMAX without a junction turning on into the substrate.
-* Pass-device n-wells sit on OUT, which the park pull-ups take to VMAX
-* when the stage is parked; the pull-ups have their own well on VMAX. Stage sizes come in as parameters because
-* stages 1 to 3 carry the high-range current and stages 4 to 6 only a few uA.
+* V_AUX (GR) is held on a cap_mim_m3_1 to OUT. In the negative phase the
+* replica pfet MRP restores it to one threshold below OUT, and in the
+* positive phase the nfet MNS, gated by the pump node, draws the replica's
+* current through RS. The pass device's reverse current is then that current
+* times the width ratio at every corner, where a fixed offset would leak at
+* ff_hot and starve at ss_cold.
 *
-* Parameters (um unless noted)
-*   wpass   pass device width          ccw    coupling MIM side
-*   wsteer  steering device width      cgw    clamp-gate bootstrap MIM side
-*   cauxw   V_AUX MIM side             coutw  stage output MIM side
-*   wpark   park pull-up width, wide enough to hold GC and V_AUX against the
-*           coupling of X through CGC and the pass-device overlap
-*   cbp     estimated bottom-plate and wiring load on RF (F)
-*   cx      estimated wiring load on X (F)
-.subckt bayrex_stage RF IN OUT PARK PARKB VMAX VSS
-+ wpass=16 wsteer=0.42 wpark=1 ccw=20 cgw=6 cauxw=5 coutw=30 cbp=30f cx=5f
+* The clamp gate GC rides on X through CB, and its positive peaks are held
+* by MPK at a second, four-times-wider replica (GH) below OUT and lifted by
+* MPL, so the clamp gets less compensation than the rectifier. The series
+* switch MBN/MBP opens CB when the stage is parked, because a parked pump
+* node swings 2.5 V at 0 dBm and a held GC would otherwise dissipate its
+* coupling current.
+.subckt bayrex_stage RF IN OUT PK PKB VMAX VSS
++ wpass=24 wrep=1 wgh=4 lsink=2720 ccw=25 cbw=15 caw=6 cow=25 cx=5f
 
 * ---------------------------------------------------------------- coupling
-* bottom plate on RF, where the match absorbs it
-XCC     X      RF     sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
-CBP     RF     VSS    {cbp}
-CXW     X      VSS    {cx}
+* bottom plates from the kit's metal3 figures, 12.4 aF/um2 and 41 aF/um
+XCC   X      RF     sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
+CBP   RF     VSS    {ccw*ccw*12.4e-18 + 4*ccw*41e-18 + 3f}
+CXW   X      VSS    {cx + cbw*cbw*12.4e-18 + 4*cbw*41e-18}
 
 * ---------------------------------------------------------------- clamp, IN to X
-* Gate follows X through CGC so the clamp is a diode at any level of X. MPB
-* restores the DC of GC at the peaks of X and opens when the stage is parked.
-XMPC    X      GC     IN     OUT    sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
+XMPC  X      GC     IN     OUT   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
 + ad={wpass*0.29} as={wpass*0.29} pd={2*wpass+0.58} ps={2*wpass+0.58}
-XCGC    GC     X      sky130_fd_pr__cap_mim_m3_1 w={cgw} l={cgw}
-XMPB    GC     PARK   X      OUT    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPKC   GC     PARKB  VMAX   VMAX   sky130_fd_pr__pfet_01v8_hvt w={wpark} l=0.15
-+ ad={wpark*0.29} as={wpark*0.29} pd={2*wpark+0.58} ps={2*wpark+0.58}
+XCB   GC     B      sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
+XMBN  B      PKB    X      VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP  B      PK     X      VMAX  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPK  GH     GH     GC     OUT   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A tenth of the GH current lifts GC, so its peak settles on MPK at a set
+* current. With a hundredth, or none, GC crept down on MPK for tens of
+* microseconds and no PCE window settled.
+XMPL  GC     GH     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- rectifier, X to OUT
-XMPR    OUT    G      X      OUT    sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
+XMPR  OUT    GR     X      OUT   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
 + ad={wpass*0.29} as={wpass*0.29} pd={2*wpass+0.58} ps={2*wpass+0.58}
+XCA   GR     OUT    sky130_fd_pr__cap_mim_m3_1 w={caw} l={caw}
 
-* ---------------------------------------------------------------- gate steering
-* positive phase: X high, MNS takes the gate down to V_AUX (threshold cancelled)
-* negative phase: X low, MPS takes the gate up to OUT (reverse current blocked)
-* V_AUX rests one nfet threshold above IN on MND. Taking the gate all the way
-* to IN left MPR driven hard while X fell back through OUT, and the reverse
-* current emptied the stage.
-XMNS    G      X      NE     VSS    sky130_fd_pr__nfet_01v8_lvt w={wsteer} l=0.15
-+ ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58}
-XMNE    NE     PARKB  AUX    VSS    sky130_fd_pr__nfet_01v8 w={wsteer} l=0.15
-+ ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58}
-XMND    AUX    AUX    IN     VSS    sky130_fd_pr__nfet_01v8_lvt w={wsteer} l=0.15
-+ ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58}
-XCAUX   AUX    IN     sky130_fd_pr__cap_mim_m3_1 w={cauxw} l={cauxw}
-XMPS    G      X      OUT    OUT    sky130_fd_pr__pfet_01v8_lvt w={wsteer} l=0.35
-+ ad={wsteer*0.29} as={wsteer*0.29} pd={2*wsteer+0.58} ps={2*wsteer+0.58}
-XMPKR   G      PARKB  VMAX   VMAX   sky130_fd_pr__pfet_01v8_hvt w={wpark} l=0.15
-+ ad={wpark*0.29} as={wpark*0.29} pd={2*wpark+0.58} ps={2*wpark+0.58}
+* ---------------------------------------------------------------- V_AUX replicas
+* same device and length as the pass devices, so the offsets track them
+XMRP  GR     GR     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w={wrep} l=0.35
++ ad={wrep*0.29} as={wrep*0.29} pd={2*wrep+0.58} ps={2*wrep+0.58}
+XRS   GR     NS     VSS    sky130_fd_pr__res_xhigh_po w=0.35 l={lsink}
+XMNS  NS     X      PK     VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGH  GH     GH     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w={wgh} l=0.35
++ ad={wgh*0.29} as={wgh*0.29} pd={2*wgh+0.58} ps={2*wgh+0.58}
+XRH   GH     NH     VSS    sky130_fd_pr__res_xhigh_po w=0.35 l={lsink}
+XMNH  NH     X      PK     VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCH   GH     OUT    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ---------------------------------------------------------------- park
+* Weak on purpose: a parked pump node still couples into GR and GC, and a
+* strong pull-up would turn that current into loss.
+XMUR  GR     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMUC  GC     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMUH  GH     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output hold
-XCOUT   OUT    VSS    sky130_fd_pr__cap_mim_m3_1 w={coutw} l={coutw}
+XCO   OUT    VSS    sky130_fd_pr__cap_mim_m3_1 w={cow} l={cow}
 .ends

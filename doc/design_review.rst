@@ -123,14 +123,14 @@ first circuit was measured.
        and 6.1% in the high range, less than a diode connection of the same
        devices.
      - serious
-     - Open. Three stage attempts are recorded in the failure notes
-       (entries 15 to 17): neighbouring-node gate bias, and a
-       replica-referenced V_AUX with swing-driven and with VSS-referenced
-       sinks. With ideal sinks the replica stage reaches 13% to 16% in the
-       low range and 27% to 36% in the high range at every corner in
-       exploratory chain runs; real sinks need a rail below VSS. The
-       integrated array (entry 18) was not landed, so the first cut stays.
-     - pce_low, pce_high (pin_pct, rect_pct); failure notes 15 to 18
+     - Partly fixed. The stage now holds its rectifier gate on a V_AUX MIM
+       one replica threshold below OUT, with the replica current drawn in
+       the positive phase by an nfet gated by the pump node, and a
+       bootstrapped clamp gate; stage 1 has a 64 um wide slice for the high
+       range (doc/rectifier.rst, failure notes 15 to 17 and 24). The high
+       range reaches the 25% row at tt and ss_cold; the low range and the
+       high range at ff_hot stay short (README results).
+     - pce_low, pce_high (pin_pct, rect_pct); failure notes 15 to 18, 24
    * - DR-10
      - The sensitivity figure is printed with its sign inverted and read
        before it settles.
@@ -145,11 +145,13 @@ first circuit was measured.
      - The plan's divider ratio puts the low-range window above the
        settled V_RF.
      - serious
-     - The divider uses 0.9 and 0.8. They cannot yet be chosen from a
-       measured settled V_RF, because the first-cut rectifier settles below
-       both windows. The lock benches print locked_timeout, and a project
-       row fails when the locked count's own trial timed out.
-     - lock_low, lock_high (lock_low_informed, lock_high_informed)
+     - The ratios are now 0.98 (low) and 0.9 (high), chosen from the
+       settled V_RF of the best counts (about 0.8 V and 1.1 V at tt) and the
+       recharge time constant, so the window tops are 0.61 V and 0.67 V
+       (failure note 27). The lock benches print locked_timeout, and a
+       project row fails when the locked count's own trial timed out.
+     - divider (divider_ratio_low, divider_ratio_high); lock_low, lock_high
+       (lock_low_informed, lock_high_informed)
    * - DR-12
      - Parked pump nodes overstress their devices in the high range.
      - serious
@@ -163,10 +165,12 @@ first circuit was measured.
    * - DR-13
      - Parked wide slices take most of the low-range C_in budget.
      - serious
-     - Open. The logic, drivers and array ports for the wide slices are
-       built (park_wide); the slices themselves are not fitted in the
-       landed array.
-     - test_search.py, cosim_tb.sv; pce_low (cin_pf)
+     - Stage 1 alone has a wide slice; each parked slice adds about
+       0.16 pF, and the low-range C_in is 0.55 pF with it. Counts 2 and 3 of
+       the high range run on narrow slices and convert less, which the
+       search sees. The parked slice's n-well is switched to VMAX (failure
+       note 26).
+     - pce_low (cin_pf); pce_high (pce2_pct, pce3_pct)
    * - DR-14
      - The measured CI time is three times its aim.
      - serious

@@ -313,3 +313,100 @@ of 128 clocks, and a wider clamp slowed both comparators (371 ns at fs).
 State: open. The next attempt is a clamp referred to the tail rather than
 to MIRROR.
 
+
+24. Stage attempt 4: steered replica V_AUX with a switched bootstrap (in use)
+=============================================================================
+
+Exploratory schematic chain runs (four stages or one, the L-match redesigned
+from the printed R_in and C_in, V_RF held and stepped onto the load line,
+300 ns to 900 ns from initial conditions, no tap gates, VMAX an ideal source)
+took the attempt-3 stage through these steps. The low-range figures after
+the wide slice was added are inflated by about 2.5 points by the fault of
+entry 26, which the chain runs shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Low range, count 4, tt
+     - High range, count 1, tt
+   * - attempt 3 with parked stages
+     - 3.5% (R_in 1.9 kohm)
+     - not run
+   * - parked pull-ups 0.42/4 um instead of 1/0.15 um
+     - 12.4% (ss_cold 12.6%, ff_hot 7.0%)
+     - not run
+   * - clamp peaks held at a four-times-wider replica (GH)
+     - 11.5% (ss_cold 11.3%, ff_hot 11.0%)
+     - 10.0%; 17.7% with the parked bootstrap switched off
+   * - wide slice of 64 um, clamp peaks held above OUT
+     - 12.5% (ss_cold 9.9%, ff_hot 13.7%)
+     - 25.2% (ss_cold 26.2%, ff_hot 23.1%)
+   * - sinks steered by an nfet_01v8_lvt on X
+     - 12.2% (ss_cold 9.1%, ff_hot 13.0%)
+     - 24.8%
+
+Causes found on the way. A parked stage's clamp gate, held by a pull-up
+against its bootstrap capacitor, dissipated about 12 uW a stage at -15 dBm.
+A clamp gate referenced to V_AUX drove the clamp backwards at ff_hot. At
+0 dBm a parked pump node coupled through the bootstrap capacitor turned the
+parked clamp on, and the parked stages pumped about 0.65 mW into VMAX, so
+the bootstrap is switched off when parked. A clamp gate referenced to its
+own pump node's peaks converted less in both ranges, and one restored to
+the mean of V_AUX through 1 Mohm converted 4.3% in the low range.
+
+The clamp gate's positive peaks are held by a diode, and only a small lift
+current (MPL) pulls them back up, so the gate settles with a time constant
+of C_GC n V_T / I_lift. With no lift or a hundredth of the reference current
+that is tens of microseconds, and every pce window drifted. A tenth
+settles within about 5 us and costs part of the clamp's compensation. At
+ss_cold the low range is also short because the V_AUX of stages 1 and 2
+cannot go below VSS. State: in the array, with the figures of the README.
+The low-range row stays open.
+
+25. PCE benches that never settled (fixed)
+==========================================
+
+The pce benches estimated the settled V_RF by a secant on two 150 ns runs
+and then read three windows with the storage capacitor and the load. With
+the new stage the windows kept moving: V_RF, loaded by 200 kohm and 22 pF
+or 5.1 kohm and 1 nF, settles with a 4 us to 5 us time constant, and the
+short runs' currents were not settled enough to aim the secant. Holding V_RF
+at the secant's voltage instead left the delivered current 3% to 27% off
+the load line. Fix: each PCE run loads V_RF with the range's resistor and a
+capacitor of 2 pF (low) or 20 pF (high), whose time constant is 0.1 us to
+0.4 us, starts V_RF at a per-count guess and the stage gate nodes at their
+offsets from an 8 us run, and reads three windows after 250 ns. The storage
+capacitor's size bears on the charge time, which the lock benches measure
+with the real capacitor, and not on the settled PCE.
+
+26. Parked wide slice fed VDD current into OUT1 (fixed)
+=======================================================
+
+With the wide slice parked in the low range, its gates were pulled to VMAX
+while its n-well sat on OUT1, near 0.2 V. The junctions of the gate nodes,
+and the clamp-gate diode MPK, then carried about 4 uA from VMAX, which VDD
+supplies, into OUT1. The lock bench read a control current of 5.3 uA at tt
+against 1.5 uA, and the low-range PCE and chain figures were about 2.5
+points high. Fix: the wide slice's n-well is switched from OUT to VMAX when
+parked, with a 0.8 pF cap_mim_m3_1 to hold it, and MPK refers to that well.
+
+27. Trials too slow to cross the window (open)
+==============================================
+
+With the new stage the whole-circuit lock runs at tt still time out in
+every trial. In the low range V_RF settles near 0.8 V at the best count,
+and from the bottom of the window its recharge, with a time constant of
+about 2.4 us (22 pF against 200 kohm in parallel with the rectifier's own
+output resistance), reached 0.61 V after 64 clocks, short of the 0.67 V top
+of the window at a divider ratio of 0.9. In the high range the best count
+delivers about 210 uA at 0.55 V, little more than the 224 uA it delivers at
+1.14 V, so the net current into 1 nF is about 100 uA and V_RF climbs about
+0.1 V/us: from 0.5 V to 0.75 V it took 62 to 64 clocks at a ratio of 0.8.
+The divider ratios were moved to 0.98 (low) and 0.9 (high), and at tt the
+best count then took 67 clocks from 0.44 V to 0.67 V in the high range, and
+the low range still did not cross. Cause: at 32 MHz, 64 clocks hold only
+about 0.2 V of recharge in either range, so the window must be at most
+0.2 V wide in V_RF, which with the 0.4 V and 0.6 V thresholds means a ratio
+of 1.0. State: open. The next step is a divider that passes V_RF straight
+to the comparators during the trials (ratio 1.0 in both ranges).

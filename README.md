@@ -35,73 +35,78 @@ whichever supply is up.
 
 The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
-schematic of the first-cut array (no layout is drawn yet). The sensitivity,
-PCE and leakage figures come from `signoff sim` runs at each corner on
-2026-12-20 and agree with the CI rehearsal run on a clean clone of an
-earlier commit of this change (5166ba4); the lock, timing and block figures come from
-the CI run of the previous version, whose benches for those rows are
-unchanged in what they measure. The worst corner is named, with the
-typical figure beside it where it differs.
+schematic of the replica-compensated array described in `doc/rectifier.rst`
+(no layout is drawn yet), from `signoff sim` runs at each corner on
+2026-12-20 on this version of the cells unless a run is named. The CI run
+of this version repeats them all.
 
 | Row | Limit | Figure (worst corner; tt) | State |
 |---|---|---|---|
-| sensitivity | at least 10 nA | 11.5 nA settled estimate (ss_cold); not settled at tt (+126 to +143 nA over 2.4 us) | pending |
-| pce_low | at least 12% | 0.18% (ss_cold); not settled at tt (0.45% to 0.58% over three windows) | pending |
-| pce_high | at least 25% | 4.7% (tt); not settled at ss_cold (3.46% to 3.50%) | pending |
-| leakage | at most 100 nA, ff_hot | 1083 nA (array 1369 nA drawn, VMAX selector 299 nA pushed in) | pending |
-| lock_low | ratio at least 0.90 | 0.898 (ff_hot); 1.0, locked blind | pending |
-| lock_high | ratio at least 0.90 | 0.957 (ff_hot); 1.0, locked blind | met |
-| lock_low_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five samples, locked blind | met |
-| lock_high_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five samples, locked blind | met |
-| search_time | at most 20 us, tt | 16.5 us | met |
-| control_current | at most 1.5 uA, tt | 0.76 uA | met |
-| bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us | met |
-| limiter_peak | at most 1.98 V | 1.69 V (ff_hot); 1.67 V | met |
+| sensitivity | at least 10 nA | not measured at ss_cold (windows +836, +635, +443 nA, falling); 690 nA settled estimate at tt, 1723 nA at ff_hot | pending |
+| pce_low | at least 12% | not measured: the windows of six stages still fall at tt (8.51%, 8.47%, 8.39%) and ss_cold; four stages read 10.5% at tt in an earlier run that VDD current inflated (design failures, entry 26) | pending |
+| pce_high | at least 25% | not measured at tt: the windows of three stages fall (9.07% to 8.28%); one stage read 25.5% (tt), 28.6% (ss_cold) and 16.3% to 18.0% (ff_hot) in earlier runs of this stage | pending |
+| leakage | at most 100 nA, ff_hot | 1583 nA (count 1) | pending |
+| lock_low | ratio at least 0.90 | 0.847 at tt: every trial timed out, code 6 | pending |
+| lock_high | ratio at least 0.90 | 0.373 at tt: every trial timed out, code 3 | pending |
+| lock_low_mismatch, lock_high_mismatch | ratio at least 0.90, 5 samples | not run before CI; the trials of the nominal runs time out | pending |
+| search_time | at most 20 us, tt | 14.1 us | met |
+| control_current | at most 1.5 uA, tt | 0.90 uA (lock_high); lock_low read 3.1 uA before the wide slice's well was switched | see CI |
+| bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us (first cut, block unchanged) | met |
+| limiter_peak | at most 1.98 V | 1.844 V (ss_cold); 1.813 V | met |
 | model_agreement | at most 3 pp | model not built | pending |
 | logic_bench, logic_reset | 0 | benches not built | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
-| pce_high_stretch (stretch) | at least 35%, tt | 4.7% | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | first cut, not rerun | not met |
+| pce_high_stretch (stretch) | at least 35%, tt | not measured (see pce_high) | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | see CI | printed |
 
 The project's own rows, from the design review and the block budgets, are
 given next.
 
 | Row | Limit | Figure (worst corner) | State |
 |---|---|---|---|
-| lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 at every corner | pending |
-| lock_low_informed, lock_high_informed | locked count's trial crossed | timed out at every corner | pending |
-| sense_settled | gap at most 0.5 nA | 70 nA (ff_hot), 1.6 nA (ss_cold), none at tt | pending |
-| pce_low_settled, pce_high_settled | gap at most 0.2 points | 0.73 (low, ff_hot); no settled value at tt (low) and ss_cold (high) | pending |
-| device stress (no row yet) | at most 1.95 V | 2.95 V (tt, helper run of the stress bench) | pending part |
-| novdd_backfeed | at most 1 uA into VDD | 8.8 uA (ff_hot); 4.8 uA (tt) | pending |
-| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V, 42 uV, 1.5 uV | met |
-| clkstop_current | at most 50 nA | 438 nA (ff_hot, read at 10 us) | pending |
-| clkstop_settled | drift within 1 nA | -0.09 nA (ff_hot) | met |
-| vmax_tracking | at most 100 mV | 161 mV (ss_cold); 7 mV | pending |
-| comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
-| divider_ratio_low, divider_ratio_high | 0.9, 0.8 within 0.005 | 0.90007, 0.80030 | met |
+| lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 at tt in both ranges | pending |
+| lock_low_informed, lock_high_informed | locked count's trial crossed | timed out at tt in both ranges | pending |
+| sense_settled | gap at most 0.5 nA | 54 nA (tt), 5.1 nA (ff_hot), none at ss_cold | pending |
+| pce_low_settled, pce_high_settled | gap at most 0.2 points | not measured (windows not settled) | pending |
+| device stress (no row yet) | at most 1.95 V | not run on this array; 2.95 V on the first cut | pending part |
+| novdd_backfeed | at most 1 uA into VDD | 1.49 uA (ff_hot); 1.42 uA | pending |
+| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | met at every corner (1.8 V, 0.6 uV, 1.0 uV at tt) | met |
+| clkstop_current | at most 50 nA | 1071 nA (ff_hot, read at 10 us); 21 nA | pending |
+| clkstop_settled | drift within 1 nA | 6.2 nA (ff_hot) | pending |
+| vmax_tracking | at most 100 mV | 240 mV (ss_cold); 18 mV | pending |
+| comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold; block unchanged) | met |
+| divider_ratio_low, divider_ratio_high | 0.98, 0.9 within 0.005 | 0.98002, 0.90017 (tt) | met |
 | limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.671 V (ff_hot), 1.939 V (ss_cold) | met |
 | limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 23.0 nA, 2.05 nA (ff_hot) | met |
 | limiter_stable_low | at most 10 mV | 1.13 mV (ff_hot) | met |
 
-The lock rows hold only because every trial times out and the range's
-largest count happens to be the best one at most corners; the timeout and
-informed rows show this. The lock benches read their PCE over one window
-after 400 ns, as before, to keep their CPU time, so their PCE is not shown
-settled; the PCE benches read three windows and show how far the first-cut
-figures still move. The redesign of the stage and its attempts are in
-`doc/failures.rst`, and the review findings in `doc/design_review.rst`.
+The rectifier now converts: in the high range one stage with its wide
+slice reached 25.5% at tt and 28.6% at ss_cold, against 4.7% for the first
+cut, and the low range about 8% to 10% at tt against 0.5%. Three things
+remain open. First, the clamp gates settle over microseconds, so the PCE
+benches, which refuse windows that do not settle, print no PCE at most
+corners; the figures above come from earlier runs of the same stage.
+Second, every lock trial still times out: at 32 MHz the 64-clock limit
+holds only about 0.2 V of recharge in either range, so the divider must
+pass V_RF to the comparators at a ratio of 1.0 (design failures, entry 27).
+Third, with RF off the compensated pass devices conduct, so the leakage row
+needs the RF presence detector. The stage attempts and these faults are in
+`doc/failures.rst`, the design of the array in `doc/rectifier.rst`, and the
+review findings in `doc/design_review.rst`.
 
-The five limiter rows of the second table are schematic figures from
-`signoff sim signoff/bayrex.toml limit --corner C` at each of the three
-corners, run on the limiter with the enable-gated detector. The
-limiter_peak row of the first table was rerun on it with `signoff sim
-signoff/bayrex.toml vmax --corner C` (schematic, first-cut array).
+The PCE benches load V_RF with the range's resistor and a small capacitor
+(2 pF low, 20 pF high) so that V_RF settles within the run, and read three
+windows of 200 RF cycles after 250 ns (design failures, entry 25). The lock
+benches read one window ending at 600 ns for each count.
 
-The short benches (comp, bias_start, divider, limit) were also run at
-crossings of process, supply, temperature and resistor corner, in the
-generated table `doc/crossed.rst`. Three rows are missed there and stand in
-`signoff/pending` under the keys `bayrex:crossed:*`.
+The limiter and comparator figures are from the runs of the previous
+version (`signoff sim ... limit` and `comp` at each corner); those blocks
+are unchanged. The short benches (comp, bias_start, divider, limit) were
+also run at crossings of process, supply, temperature and resistor corner,
+in the generated table `doc/crossed.rst`, before the divider ratios
+changed. Three rows are missed there and stand in `signoff/pending` under
+the keys `bayrex:crossed:*`. The leak, sense and vmax_track benches were not
+run at the crossings.
 
 ## 3. Using it
 
@@ -127,40 +132,40 @@ list) with
 ## 4. Bench run times
 
 Each bench's run time at one corner, measured on the schematic with
-`signoff sim` on this machine with one ngspice thread per run while the
-design was in progress, is given below. The runs were nearly all CPU time.
-The lock times come from the CI run.
+`signoff sim` on this machine with one ngspice thread per run, is given
+below. Rows marked first cut were measured on the previous array and have
+not been timed again; the runs of this version shared the cores with up to
+fifteen others, so their times are upper bounds.
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| sense, sense_m20 | tt | about 27 min each at 4 us and 20 ps (helper run); now 2.4 us at 40 ps |
-| stress | tt | about 44 min (seven cases) |
-| pce_low | tt | about 11 min (nine array runs, three windows; eight runs sharing the cores) |
-| pce_high | tt | about 9 min (nine array runs, three windows; eight runs sharing the cores) |
-| leak | ff_hot | 31 s (six counts) |
-| lock_low | tt | about 33 min (30 min whole circuit to LOCK at 16.5 us, 3 min PCE runs) |
-| lock_high | tt | about 45 min, with eight runs sharing eight cores |
-| bias_start | tt | 7 s |
-| vmax | tt | 405 s |
-| novdd | tt | 272 s |
-| clkstop | tt | 59 s (10 us) |
-| vmax_track | tt | 15 s |
-| comp | tt | 13 s |
-| divider | tt | 21 s |
+| sense, sense_m20 | tt | about 12 min at 5.1 us and 40 ps, sharing the cores |
+| stress | tt | about 44 min (seven cases, first cut) |
+| pce_low | tt | about 12 min when all three counts run (three windows after 250 ns each), sharing the cores |
+| pce_high | tt | about 12 min, sharing the cores |
+| leak | ff_hot | about 2 min (six counts) |
+| lock_low | tt | about 30 min to LOCK at 14 us, then three 600 ns PCE runs, sharing the cores |
+| lock_high | tt | about 35 min to LOCK at 16 us, sharing the cores |
+| bias_start | tt | 7 s (first cut) |
+| vmax | tt | 405 s (first cut) |
+| novdd | tt | 272 s (first cut) |
+| clkstop | tt | 59 s (10 us, first cut) |
+| vmax_track | tt | 15 s (first cut) |
+| comp | tt | 13 s (first cut) |
+| divider | tt | 21 s (first cut) |
 
-The whole circuit (about 190 transistors, the logic through d_cosim) runs at
-about 110 s of CPU per simulated microsecond with a 40 ps step. Every lock
-run lasts the full 128-clock recharge limit of each trial because no trial
-reaches the window, so a whole `signoff run` with its 16 lock runs (three
-corners and five mismatch samples for each range) took 91 minutes on eight
-cores in CI, far over the 30-minute aim and within the 120-minute limit.
+The whole circuit (the logic through d_cosim) ran at
+about 110 s of CPU per simulated microsecond with a 40 ps step on the first cut. Every lock
+run lasts until every trial has timed out, so a whole `signoff run` with its
+16 lock runs (three corners and five mismatch samples for each range) took
+99 minutes on eight cores in CI for the previous version, far over the
+30-minute aim and within the 120-minute limit.
 
-The sensitivity benches use a 40 ps step: a 4 us helper run at ss_cold read 10.24 nA with it against 10.31 nA with 20 ps.
-
-The PCE runs use a 20 ps step. One schematic comparison at tt found that a 40 ps step
-moves PCE by 0.05 points in the high range (4.681% against 4.734%, three
-stages) and 0.002 points in the low range (0.4927% against 0.4950%, six
-stages), under the 0.2-point bound, so the whole-circuit runs use 40 ps.
+The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
+ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs use
+a 20 ps step. One comparison on the first cut at tt found that a 40 ps step
+moves PCE by 0.05 points in the high range and 0.002 points in the low
+range, under the 0.2-point bound, so the whole-circuit runs use 40 ps.
 
 ## 5. Repository
 
@@ -174,4 +179,4 @@ The repository is laid out as follows.
 | `bayrex/` | `measure.py`, the PCE, input-impedance, charge-time, settling and terminal-stress extraction |
 | `tests/` | unit tests and the inputs they write (`tests/cases/`) |
 | `signoff/` | `bayrex.toml`, the locked `bayrex.limits.toml`, `pending` |
-| `doc/` | design review table, design failures, crossed-corner table |
+| `doc/` | rectifier array design, design review table, design failures, crossed-corner table |
