@@ -105,7 +105,7 @@ are unchanged. The short benches (comp, bias_start, divider, limit) were
 also run at crossings of process, supply, temperature and resistor corner,
 in the generated table `doc/crossed.rst`, before the divider ratios
 changed. Three rows are missed there and stand in `signoff/pending` under
-the keys `bayrex:crossed:*`. The leak, sense and vmax_track benches were not
+the keys `crossed_*`. The leak, sense and vmax_track benches were not
 run at the crossings.
 
 ## 3. Using it
