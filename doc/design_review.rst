@@ -179,3 +179,94 @@ first circuit was measured.
        decks save only what they write, and bench CPU times are recorded
        in the README. The lock runs still last until every trial times out.
      - README bench times; CI run time
+
+2. Review of the revised rectifier
+==================================
+
+The replica-compensated stage, the wide slice, the parking without pump-node
+holds and the new divider ratios (doc/rectifier.rst) change the plan's
+sections 4.1 and 4.2, so they were reviewed by a reviewer who saw only the
+specification, the plan and the revised rectifier document. The review ran
+while the design was being finished rather than before it. The reviewer's
+figures come from its own schematic decks (ideal sources for VMAX and the
+park lines, its own match sized from its own R_in and C_in), not from the
+project's benches. Every finding below is open in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 34 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-1
+     - RF off, V_RF held at 1.2 V, ff_hot: 1.75 uA at count 1. The
+       rectifier sits at the replica's V_SG, the clamp near V_SG = 0 across
+       1.2 V, and the sinks stay on because their gate X sits at 1.2 V.
+     - serious
+     - Open. The pass devices must be turned off when no RF is present,
+       which needs the RF presence detector; a clamp of L = 1 um alone
+       still reads 127 nA.
+     - leak (leakage); pending item rf_detector
+   * - RV-2
+     - Low range, tt, count 4: R_in 8.4 kohm and C_in 0.53 pF, so about 40%
+       of the power reaches the pin and PCE settles at 8.4%. The plan's
+       match share takes only the larger Q and overstates.
+     - serious
+     - Open. R_in must come down before the match is sized; the budget is
+       to be recomputed with the exact share (1/R_in)/G.
+     - pce_low (pin_pct, rin_kohm)
+   * - RV-3
+     - Sensitivity at ss, 0 C, 1.62 V: -64 nA. In stages 3 to 6 the pump
+       node never falls below the sink nfet's threshold, so the sinks draw
+       current in both phases.
+     - serious
+     - Open. The project bench does not settle at ss_cold (836, 635,
+       443 nA over three 1.5 us windows). The sinks need a gate that swings
+       below threshold, or a source above VSS in the upper stages.
+     - sense (sensitivity)
+   * - RV-4
+     - Low-range trial at k = 0.98: from 0.41 V, V_RF reaches 0.548 V at 64
+       clocks and settles at 0.722 V, so the trial scores worst and the
+       tie rule locks six stages.
+     - serious
+     - Open. A crossing within 64 clocks needs a settled V_RF of about
+       0.78 V at the worst corner, or a window at most 0.2 V wide (failure
+       note 27).
+     - lock_low (lock_low_timeouts, lock_low_informed)
+   * - RV-5
+     - High range, 0 dBm, count 1, tt: stage 1's clamp gate falls to
+       -0.98 V, and its park pull-up and bootstrap switch see 2.6 V to
+       2.8 V; at count 3 with V_RF at 1.9 V the top stage's sink nfets see
+       2.8 V from gate to source.
+     - serious
+     - Open. Stage 1 is never parked, so its pull-ups and bootstrap switch
+       can go; the top stage's sinks need a raised source or a cascode.
+     - stress bench; pending item device_stress
+   * - RV-6
+     - Low range, count 4: the parked wide slice's clamp gate peaks at
+       2.06 V against its IN at VSS (2.2 V at ff_hot).
+     - moderate
+     - Open. The parked wide slice's clamp gate is to be held below VMAX,
+       or its bootstrap switched as in the narrow stages.
+     - stress bench; pending item device_stress
+   * - RV-7
+     - At 0 dBm stage 1's pump node falls to -0.81 V at tt, so the n+
+       diffusion of its bootstrap switch injects into the substrate (5 uA
+       at -0.7 V, 224 uA at -0.87 V at ss_cold, one-device check).
+     - moderate
+     - Open. Removing the bootstrap switch from stage 1 (RV-5) removes the
+       diffusion.
+     - stress bench
+   * - RV-8
+     - Low range, ff_hot: VDD feeds 1.6 uA into OUT1 through the parked wide
+       slice's pull-ups and the leakage of its replica and lift mirror
+       (0.13 uA at tt), which the PCE and sensitivity benches count as
+       harvested.
+     - moderate
+     - Open. The lock bench agrees: 3.2 uA from VDD during the low-range
+       search at ff_hot against 1.0 uA at tt. The parked slice's gates must
+       not reach OUT1.
+     - lock_low (ictl_ua at ff_hot); pce_low at ff_hot
