@@ -93,8 +93,9 @@ def control_sources(count, vdd):
 
 
 # Offsets of each running stage's V_AUX (gr), clamp reference (gh) and clamp
-# gate mean (gc) below its output, from an 8 us sense run at tt. Starting
-# there saves microseconds of settling of the clamp gates.
+# gate mean (gc) below its output, from an 8 us sense run at tt of an earlier
+# state of the stage. Starting there saves microseconds of settling of the
+# clamp gates; the windows still show whether the run settled.
 STAGE_OFFSETS = dict(gr=0.23, gh=0.19, gc=0.24)
 
 
@@ -152,7 +153,7 @@ def pce_at(settings, count, vdd, tag, windows=3):
     """
     v_start = settings["guess"][count]
     span = WINDOW_CYCLES / F_RF
-    stop = LEAD_NS * 1e-9 + windows * span if windows == 3 else SINGLE_NS * 1e-9
+    stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
     body = array_circuit(settings, count, vdd, v_start) + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "save v(vrf) i(Vload) v(pin) i(Vpin)",

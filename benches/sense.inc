@@ -19,8 +19,8 @@ XANA rf vrf vdd 0 vref 0 0 0 0
 * ---------------------------------------------------------------- held storage node
 * +i(Vhold) is the current delivered into V_RF
 Vhold   vrf    0      1.0
-* stage nodes as an 8 us run at tt left them, so the run starts near its
-* settled state
+* stage nodes as an 8 us run at tt of an earlier state of the stage left
+* them, so the run starts nearer its settled state
 .ic v(xana.xarray.out1)=0.724 v(xana.xarray.out2)=0.78 v(xana.xarray.out3)=0.853 v(xana.xarray.out4)=0.9 v(xana.xarray.out5)=0.955
 + v(xana.xarray.xs1.gr)=0.493 v(xana.xarray.xs1.gh)=0.536 v(xana.xarray.xs1.gc)=0.491
 + v(xana.xarray.xs2.gr)=0.544 v(xana.xarray.xs2.gh)=0.588 v(xana.xarray.xs2.gc)=0.533
