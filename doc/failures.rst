@@ -346,6 +346,25 @@ entry 26, which the chain runs shared.
      - 12.2% (ss_cold 9.1%, ff_hot 13.0%)
      - 24.8%
 
+The project's pce benches (signoff sim, schematic, with the real drivers,
+VMAX, limiter and tap gates) then read, at the best count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State of the array
+     - pce_low
+     - pce_high
+   * - clamp lift a tenth, 680 um sinks, wide slice's well on OUT
+     - 10.5% (tt), 15.0% (ff_hot), both inflated by entry 26
+     - 25.6% (tt), 28.6% (ss_cold), 18.0% (ff_hot)
+   * - clamp lift a hundredth, wide slice's well switched
+     - not settled at any corner
+     - 16.3% (ff_hot); not settled at tt
+   * - clamp lift a tenth, 2720 um sinks (this version, CI rehearsal)
+     - 10.4% (ff_hot, inflated, review RV-8); not settled at tt, ss_cold
+     - 17.8% (ff_hot); not settled at tt, ss_cold
+
 Causes found on the way. A parked stage's clamp gate, held by a pull-up
 against its bootstrap capacitor, dissipated about 12 uW a stage at -15 dBm.
 A clamp gate referenced to V_AUX drove the clamp backwards at ff_hot. At
@@ -410,3 +429,49 @@ about 0.2 V of recharge in either range, so the window must be at most
 0.2 V wide in V_RF, which with the 0.4 V and 0.6 V thresholds means a ratio
 of 1.0. State: open. The next step is a divider that passes V_RF straight
 to the comparators during the trials (ratio 1.0 in both ranges).
+
+28. Sink currents loaded the chain at -17 dBm (fixed in part)
+============================================================
+
+With 680 um sink resistors (about 3.9 Mohm), every running stage drew two
+branches of about 0.1 uA to 0.2 uA from its output to VSS. At -17 dBm, with
+six stages and V_RF held at 1.0 V, the chain delivers only about a
+microampere, so the sense bench read +842, +252 and +120 nA over three
+windows at tt and +384, -19 and -167 nA at ss_cold: a net current out of
+V_RF. Fix: 2720 um sinks (about 15 Mohm), which gave 690 nA at tt and
+1723 nA at ff_hot. At ss_cold the windows still fall (+836, +635, +443 nA)
+and the row is not measured. The review found that in stages 3 to 6 the
+pump node never falls below the sink nfet's threshold, so the sinks conduct
+in both phases (RV-3). State: open at ss_cold.
+
+29. Leakage through the compensated pass devices (open)
+=======================================================
+
+With RF off and V_RF held at 1.2 V at ff_hot, count 1, the array drew
+4187 nA with the 680 um sinks and 1583 nA with the 2720 um sinks, against
+100 nA (the first cut drew 1083 nA). Cause: with no RF the replica still
+sets the rectifier gates one replica threshold below OUT, the clamp gates
+sit near their sources, and the sinks stay on because their gate, the pump
+node, sits near OUT. The 24 um and 64 um pfet_01v8_lvt at L = 0.35 um of
+stage 1 then conduct from V_RF to VSS. The review found that a clamp of
+L = 1 um alone still leaks 127 nA (RV-1). State: open; the gates must be
+taken above their sources when no RF is present, which needs the RF
+presence detector.
+
+30. Operating point of the whole circuit at ss_cold (fixed)
+===========================================================
+
+With the new divider (20 Mohm lower section), the clock-stop deck failed at
+ss_cold before its transient started: the operating point of the
+switched-off divider string, which floats at V_RF, wandered far enough for
+the res_xhigh_po model's expression to overflow. Fix: the whole-circuit
+decks give the string's nodes a nodeset at V_RF. The same deck then met
+every clock-stop row at ss_cold.
+
+31. Leak bench refused a settled window (fixed)
+===============================================
+
+At count 4 the leak bench's three windows read -13.9 nA with steps of
+0.03 pA, and the settling check, with its default relative resolution of
+1e-6, called them an undamped drift, so the bench printed nothing. Fix: the
+leak bench's settling check takes a relative resolution of 1e-4.
