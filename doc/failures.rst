@@ -358,7 +358,8 @@ VMAX, limiter and tap gates) then read, at the best count:
    * - clamp lift a tenth, 680 um sinks, wide slice's well on OUT
      - 10.5% (tt), 15.0% (ff_hot), both inflated by entry 26
      - 25.6% (tt), 28.6% (ss_cold), 18.0% (ff_hot)
-   * - clamp lift a hundredth, wide slice's well switched
+   * - clamp lift a hundredth (pce_low with the wide slice's well switched,
+       pce_high before)
      - not settled at any corner
      - 16.3% (ff_hot); not settled at tt
    * - clamp lift a tenth, 2720 um sinks (this version, CI rehearsal)
