@@ -7,7 +7,7 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending crossed clean
+.PHONY: all main test check signoff pending crossed start-state clean
 
 all: cosim
 
@@ -34,6 +34,12 @@ check: test signoff pending
 # Short benches once at crossed corners, outside CI; writes doc/crossed.rst.
 crossed: cosim
 	$(PYTHON) benches/crossed.py
+
+# ---------------------------------------------------------------- start state
+# Settled rectifier state for the PCE and lock benches; writes
+# benches/start_state.json. Run it again when a rectifier cell changes.
+start-state:
+	$(PYTHON) benches/start_state.py --all -j 7
 
 clean:
 	rm -rf build

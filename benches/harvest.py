@@ -12,6 +12,7 @@ with bayrex.measure. Every figure is printed as 'name = value'. The
 whole-circuit benches in whole.py use the same runner and PCE sweep.
 """
 
+import json
 import os
 import pathlib
 import re
@@ -29,16 +30,19 @@ F_RF = 900e6
 # ---------------------------------------------------------------- ranges
 RANGES = {
     "low": dict(counts=(6, 5, 4), dbm=-15, load=200e3, c_store=22e-12, c_pce=2e-12,
-                match="rf_low.inc", guess={6: 0.70, 5: 0.76, 4: 0.82}, range_pin=0),
+                match="rf_low.inc", guess={6: 0.68, 5: 0.72, 4: 0.75}, range_pin=0),
     "high": dict(counts=(3, 2, 1), dbm=0, load=5.1e3, c_store=1e-9, c_pce=20e-12,
-                 match="rf_high.inc", guess={3: 0.65, 2: 0.75, 1: 1.05}, range_pin=1),
+                 match="rf_high.inc", guess={3: 0.75, 2: 0.85, 1: 1.13}, range_pin=1),
 }
 
-LEAD_NS = 250
+# The windows start after 0.7 us: at 0 dBm V_RF dips by about 0.1 V between
+# 0.3 us and 0.6 us from the start state and has settled by 0.7 us (design
+# failures, entry 32).
+LEAD_NS = 700
 WINDOW_CYCLES = 200
-# The lock benches read one window ending here, as the first cut did, to
-# keep their CPU time; their PCE is not shown settled.
-SINGLE_NS = 600
+# The lock benches read one window ending here, to keep their CPU time, after
+# the dip of V_RF at 0 dBm; their PCE is not shown settled.
+SINGLE_NS = 900
 # windows that agree this closely (points) count as settled, with their spread as the gap
 FLAT_PP = 0.02
 STEP_PS = 20
@@ -92,25 +96,76 @@ def control_sources(count, vdd):
     return lines
 
 
-# Offsets of each running stage's V_AUX (gr), clamp reference (gh) and clamp
-# gate mean (gc) below its output, from an 8 us sense run at tt of an earlier
-# state of the stage. Starting there saves microseconds of settling of the
-# clamp gates; the windows still show whether the run settled.
-STAGE_OFFSETS = dict(gr=0.23, gh=0.19, gc=0.24)
+# Start state of the rectifier: benches/start_state.json, made by
+# benches/start_state.py from long runs of this deck at each locked corner
+# (the tt state stands in at other corners). Each running stage's output
+# starts at a fraction of V_RF, and its V_AUX (gr), clamp reference (gh),
+# clamp gate mean (gc) and pump-node mean (x) start that far below its
+# output; the wide slice's nodes start below OUT1. The pump node must start
+# with the clamp gate, since the bootstrap capacitor holds their difference.
+# The windows still show whether a run settled. The tables below seed the
+# generator where the file holds no state: window means of 1.3 us to 2 us
+# runs at tt (design failures, entry 32).
+STATE_FILE = ROOT / "benches" / "start_state.json"
+OUT_FRACTIONS = {6: (0.21, 0.42, 0.64, 0.76, 0.88), 5: (0.26, 0.51, 0.75, 0.87),
+                 4: (0.29, 0.57, 0.83), 3: (0.6, 0.81), 2: (0.7,), 1: ()}
+START_LOW = dict(gr=0.15, gh=0.11, gc=0.27, x=0.11)
+START_HIGH = {
+    1: ([dict(gr=0.194, gh=0.135, gc=0.952, x=0.663)],
+        dict(gr=0.230, gc=0.846, x=0.640)),
+    2: ([dict(gr=0.166, gh=0.110, gc=0.670, x=0.384), dict(gr=0.177, gh=0.129, gc=0.647, x=0.100)],
+        dict(gr=0.200, gc=0.587, x=0.385)),
+    3: ([dict(gr=0.17, gh=0.12, gc=0.56, x=0.32), dict(gr=0.187, gh=0.141, gc=0.514, x=0.053),
+         dict(gr=0.201, gh=0.156, gc=0.514, x=0.067)],
+        dict(gr=0.20, gc=0.48, x=0.32)),
+}
+PARKED_NODES = ("gr", "gh", "gc")
+
+
+def range_of(count):
+    return next(name for name, settings in RANGES.items() if count in settings["counts"])
+
+
+def start_state(count):
+    """State to start a run of `count` stages from, for the corner being run."""
+    name = range_of(count)
+    saved = json.loads(STATE_FILE.read_text()) if STATE_FILE.exists() else {}
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    for key in (corner, "tt"):
+        state = saved.get(key, {}).get(name, {}).get(str(count))
+        if state:
+            return state
+    if name == "high":
+        stages, wide = START_HIGH[count]
+    else:
+        stages, wide = [START_LOW] * count, None
+    state = dict(vrf=RANGES[name]["guess"][count], fractions=list(OUT_FRACTIONS[count]), stages=stages)
+    if wide:
+        state["wide"] = wide
+    return state
+
+
+def start_voltage(settings, count):
+    return start_state(count)["vrf"]
 
 
 def stage_conditions(prefix, count, v_start, vmax):
-    """Initial conditions of the stage outputs and their gate nodes."""
+    """Initial conditions of the stage outputs, their gate nodes and pump nodes."""
+    state = start_state(count)
+    fractions = list(state["fractions"]) + [1.0]
     conditions = []
     for stage in range(1, 7):
         if stage <= count:
-            out = v_start * stage / count
+            out = v_start * fractions[stage - 1]
             conditions.append(f"v({prefix}.out{stage})={out:.4f}")
             conditions += [f"v({prefix}.xs{stage}.{node})={out - offset:.4f}"
-                           for node, offset in STAGE_OFFSETS.items()]
+                           for node, offset in state["stages"][stage - 1].items()]
         else:
             conditions.append(f"v({prefix}.out{stage})={vmax:.4f}")
-            conditions += [f"v({prefix}.xs{stage}.{node})={vmax:.4f}" for node in STAGE_OFFSETS]
+            conditions += [f"v({prefix}.xs{stage}.{node})={vmax:.4f}" for node in PARKED_NODES]
+    if "wide" in state:
+        out = v_start * fractions[0]
+        conditions += [f"v({prefix}.xw1.{node})={out - offset:.4f}" for node, offset in state["wide"].items()]
     return conditions
 
 
@@ -151,7 +206,7 @@ def pce_at(settings, count, vdd, tag, windows=3):
     the 4 us to 5 us of the storage capacitor, whose size bears on the charge
     time and not on the settled PCE.
     """
-    v_start = settings["guess"][count]
+    v_start = start_voltage(settings, count)
     span = WINDOW_CYCLES / F_RF
     stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
     body = array_circuit(settings, count, vdd, v_start) + [
@@ -176,7 +231,11 @@ def pce_at(settings, count, vdd, tag, windows=3):
     if len(values) == 1 or max(values) - min(values) <= FLAT_PP:
         settled = measure.Settled(values[-1], values[-1], max(values) - min(values))
     else:
-        settled = measure.settled(values)
+        try:
+            settled = measure.settled(values)
+        except measure.NotSettled as error:
+            return dict(pce=None, last=values[-1] / 100, step=(values[-1] - values[-2]) / 100,
+                        reason=str(error), vrf=float(record["vrf"][-1]))
     pin = readings[-1][1]
     resistance, capacitance = measure.parallel_rc(
         measure.input_admittance(record["t"], record["vpin"], record["ipin"], F_RF), F_RF)
@@ -185,24 +244,48 @@ def pce_at(settings, count, vdd, tag, windows=3):
                 rin=resistance, cin=capacitance, vrf=float(record["vrf"][-1]))
 
 
+# A count whose windows do not settle is ruled out of the best count only
+# when its last window, moved on by ten more of its last steps, stays below
+# the best settled count; otherwise the sweep is undecided.
+RULE_OUT_STEPS = 10
+
+
+def best_settled(results):
+    settled = {count: result for count, result in results.items() if result["pce"] is not None}
+    if not settled:
+        reasons = "; ".join(f"count {count}: {result['reason']}" for count, result in results.items())
+        raise BenchError(f"no count settled ({reasons})")
+    best = max(settled, key=lambda count: settled[count]["pce"])
+    for count, result in results.items():
+        if result["pce"] is None:
+            bound = result["last"] + RULE_OUT_STEPS * abs(result["step"])
+            if bound >= settled[best]["pce"]:
+                raise BenchError(f"count {count} did not settle ({result['reason']}) and may be the best")
+            print(f"count {count} not settled, ruled out below {100 * bound:.2f}%: {result['reason']}",
+                  file=sys.stderr)
+    return best
+
+
 def pce_sweep(name, settings, vdd, windows=3):
     results = {}
     for count in settings["counts"]:
         result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows)
-        print(f"pce{count}_pct = {100 * result['pce']:.3f}")
+        if result["pce"] is not None:
+            print(f"pce{count}_pct = {100 * result['pce']:.3f}")
         print(f"pce{count}_last_pct = {100 * result['last']:.3f}")
         print(f"vrf{count}_v = {result['vrf']:.4f}")
-    best = max(results, key=lambda count: results[count]["pce"])
+    best = best_settled(results)
     result = results[best]
     print(f"best_count = {best}")
     print(f"pce_pct = {100 * result['pce']:.3f}")
     if windows == 3:
-        print(f"settle_gap_pp = {100 * max(results[count]['gap'] for count in results):.4f}")
+        gaps = [result["gap"] for result in results.values() if result["pce"] is not None]
+        print(f"settle_gap_pp = {100 * max(gaps):.4f}")
     print(f"pin_pct = {100 * result['pin_share']:.3f}")
     print(f"rect_pct = {100 * result['rect']:.3f}")
     print(f"rin_kohm = {result['rin'] / 1e3:.3f}")
     print(f"cin_pf = {result['cin'] * 1e12:.4f}")
-    return {count: (results[count]["pce"],) for count in results}, best
+    return {count: (results[count]["pce"],) for count in results if results[count]["pce"] is not None}, best
 
 
 # ---------------------------------------------------------------- entry

@@ -112,14 +112,19 @@ def whole_circuit(vdd, range_level, en_wave, clock_stop_ns=None):
     return lines
 
 
-def divider_nodeset(v_rf):
-    """Starting guesses for the switched-off divider string, which floats at V_RF.
+def start_nodeset(v_rf):
+    """Starting guesses for the operating point of the whole circuit.
 
-    Without them the operating point at ss_cold wandered far enough for the
-    resistor model's expression to overflow.
+    The switched-off divider string floats at V_RF; without its guesses the
+    operating point at ss_cold wandered far enough for the resistor model's
+    expression to overflow. The limiter's shunt gate and detector enable sit
+    at VSS below the clamp; without their guesses the clock-stop deck at
+    ss_cold settled on a non-physical point with the shunt gate at -45 kV
+    and V_RF at -0.77 V (design failures, entry 34).
     """
-    nodes = ("tap", "xdiv.split", "xdiv.foot")
-    return ".nodeset " + " ".join(f"v(xana.{node})={v_rf:.4f}" for node in nodes)
+    nodes = [f"v(xana.{node})={v_rf:.4f}" for node in ("tap", "xdiv.split", "xdiv.foot")]
+    nodes += [f"v(xana.xlimit.{node})=0" for node in ("gate", "en")]
+    return ".nodeset " + " ".join(nodes)
 
 
 def lock_deck(settings, vdd, v_start, stop_us):
@@ -138,7 +143,7 @@ def lock_deck(settings, vdd, v_start, stop_us):
     conditions = [f"v(vrf)={v_start:.4f}"]
     conditions += stage_conditions("xana.xarray", count, v_start, max(vdd, v_start))
     lines.append(".ic " + " ".join(conditions))
-    lines.append(divider_nodeset(v_start))
+    lines.append(start_nodeset(v_start))
     written = " ".join(LOCK_VECTORS.values())
     lines += [
         ".control", "set num_threads=1", "set wr_singlescale",
@@ -167,7 +172,7 @@ def clkstop_deck(vdd):
         "Vhold vrfs 0 1.0",
         "Rhold vrfs vrf 20k",
         "Cstore vrf 0 22p",
-        divider_nodeset(1.0),
+        start_nodeset(1.0),
         ".control", "set num_threads=1", "set wr_singlescale",
         "option xtrtol=7",
         f"save {written}",

@@ -15,7 +15,7 @@
 * node swings 2.5 V at 0 dBm and a held GC would otherwise dissipate its
 * coupling current.
 .subckt bayrex_stage RF IN OUT PK PKB VMAX VSS
-+ wpass=24 wrep=1 wgh=4 lsink=2720 ccw=25 cbw=15 caw=6 cow=25 cx=5f
++ wpass=24 wrep=1 wgh=4 wlift=0.42 lsink=2720 ccw=25 cbw=15 caw=6 cow=25 cx=5f
 
 * ---------------------------------------------------------------- coupling
 * bottom plates from the kit's metal3 figures, 12.4 aF/um2 and 41 aF/um
@@ -33,11 +33,14 @@ XMBP  B      PK     X      VMAX  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPK  GH     GH     GC     OUT   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* A tenth of the GH current lifts GC, so its peak settles on MPK at a set
-* current. With a hundredth, or none, GC crept down on MPK for tens of
-* microseconds and no PCE window settled.
-XMPL  GC     GH     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MPL mirrors a tenth of the GH current into GC, so GC's peak settles on
+* MPK at a set current. With a hundredth, or none, GC crept down on MPK for
+* tens of microseconds. A mirror as wide as the replica settles GC within a
+* microsecond at 0 dBm, but lifts it so far that at -17 dBm, ss_cold, six
+* stages deliver -18 nA into 1.0 V (design failures, entry 32); the wide
+* slice, which runs in the high range only, has the strong mirror.
+XMPL  GC     GH     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w={wlift} l=0.35
++ ad={wlift*0.29} as={wlift*0.29} pd={2*wlift+0.58} ps={2*wlift+0.58}
 
 * ---------------------------------------------------------------- rectifier, X to OUT
 XMPR  OUT    GR     X      OUT   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35

@@ -11,7 +11,7 @@
 * reference there, as in bayrex_stage, drives the clamp backwards at the
 * positive peaks of a 0 dBm swing (rectifier efficiency 26% against 33%).
 .subckt bayrex_wide RF IN OUT PK PKB VMAX VSS
-+ wpass=64 wrep=3 lsink=2720 ccw=40 cbw=25 caw=10 cow=30 cx=8f
++ wpass=64 wrep=3 wlift=3 lsink=2720 ccw=40 cbw=25 caw=10 cow=30 cx=8f
 
 * ---------------------------------------------------------------- coupling
 XCC   X      RF     sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
@@ -24,9 +24,10 @@ XMPC  X      GC     IN     WELL   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
 XCB   GC     X      sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
 XMPK  WELL   WELL   GC     WELL   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* a seventh of the replica current lifts GC, so its peak settles on MPK
-XMPL  GC     GR     OUT    WELL   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the replica current lifts GC, so its peak settles on MPK within about a
+* microsecond; at a seventh of it GC crept for microseconds (entry 32)
+XMPL  GC     GR     OUT    WELL   sky130_fd_pr__pfet_01v8_lvt w={wlift} l=0.35
++ ad={wlift*0.29} as={wlift*0.29} pd={2*wlift+0.58} ps={2*wlift+0.58}
 
 * ---------------------------------------------------------------- rectifier, X to OUT
 XMPR  OUT    GR     X      WELL   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35

@@ -135,10 +135,11 @@ first circuit was measured.
      - The sensitivity figure is printed with its sign inverted and read
        before it settles.
      - serious
-     - Fixed. The bench reads +i(Vhold) over three 0.6 us windows and
+     - Fixed. The bench reads +i(Vhold) over three 1.5 us windows and
        extrapolates the settled current; a project row bounds the gap at
-       0.5 nA. The PCE benches read three 200-cycle windows with a
-       0.2-point row.
+       0.5 nA. The PCE benches start the stage nodes from a generated
+       settled state (benches/start_state.py) and read three 200-cycle
+       windows after 0.7 us, with a 0.2-point row.
      - sense, sense_m20 (sense_settled); pce_low, pce_high
        (pce_low_settled, pce_high_settled); test_measure.py
    * - DR-11

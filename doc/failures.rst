@@ -476,3 +476,100 @@ At count 4 the leak bench's three windows read -13.9 nA with steps of
 0.03 pA, and the settling check, with its default relative resolution of
 1e-6, called them an undamped drift, so the bench printed nothing. Fix: the
 leak bench's settling check takes a relative resolution of 1e-4.
+
+32. Clamp gates, tap gates and bench start (attempt 5, in use)
+==============================================================
+
+Exploratory runs of the project's PCE deck, 1.4 us to 3 us long with the
+window means of every stage node printed (schematic, not a signoff bench;
+figures at tt unless stated), showed why the PCE windows of entry 24 kept
+moving. With MPL a tenth of the GH replica, the clamp gates crept down
+(OUT1 minus the gate mean of stage 1 went from 0.84 V to 0.96 V in 2 us at
+0 dBm, one stage) and PCE fell from 25.1% at 0.9 us to 24.0% at 2 us; with
+three stages it fell from 9.1% to 7.2%. Changes, in order:
+
+- MPL as wide as the GH replica in every slice, and as the replica in the
+  wide slice: the high-range runs settled within about 1 us, at 23.7% (one
+  stage) and 6.8% (three). With the wide slice's sinks also shorter (next
+  item), one stage reached 25.3%, settled. But the sense bench
+  (signoff sim, -17 dBm, V_RF held at 1.0 V) then read windows of 354, 60
+  and -2 nA at ss_cold (settled estimate -18 nA) and 362 nA at tt, against
+  836, 635 and 443 nA before; with MPK widened as much as MPL, -21 nA. The
+  strong mirror lifts the clamp gates of the narrow slices too far for the
+  swing at -17 dBm. With the narrow slices' mirror back at a tenth and the
+  strong one kept in the wide slice, which runs in the high range only, the
+  sense bench read 724 nA at tt and 892, 664 and 456 nA at ss_cold.
+- Sinks of the wide slice at 340 um (1.9 Mohm) in place of 2720 um, for a
+  deeper V_AUX at 0 dBm. The narrow stage 1 keeps 2720 um, because at
+  -17 dBm its output sits near 0.7 V and a 1.9 Mohm pair of sinks would draw
+  up to about 0.5 uA of the 0.7 uA that six stages deliver. The cost is in
+  the leakage row, already missed (entry 29): with RF off the wide slice's
+  stronger replica current turns its pass devices further on. The leak
+  bench at ff_hot, count 1, read 2735 nA in the state kept against 1583 nA
+  before these changes; the shares of the sinks and of the new tap gates
+  were not separated.
+- Tap gates. OUT2 sat 0.21 V above V_RF at 154 uA with two stages, and OUT3
+  0.30 V above it at 122 uA with three. A DC run of the tap alone gave
+  1.4 kohm at tt from 1.0 V (2.9 kohm at ss_cold, 18 kohm from 0.9 V at
+  ss_cold): the pfet_01v8's n-well sits on VMAX, and the body bias lifts its
+  threshold to near its gate drive. T1 to T3 became a 40/0.15 um nfet_01v8
+  and an 80/0.35 um pfet_01v8_lvt, 47 ohm to 270 ohm over the three corners
+  from 0.9 V to 1.2 V; T4 to T6 a 4/0.15 um nfet and a 4/0.35 um lvt pfet,
+  against the 1/0.5 um nfet that dropped 20 mV (6 kohm) at six stages in the
+  low range. With the strong mirror everywhere, signoff sim of pce_high gave
+  26.1% at tt (one stage, gap 0.09 points), 19.6% at ff_hot and, at ss_cold,
+  windows that still moved (23.5% estimated, last 25.0%).
+- Bench start: each running stage's pump node and clamp gate now start at
+  their settled means, since the bootstrap capacitor holds their
+  difference, and so do the wide slice's nodes; the state comes from long
+  runs of the bench's own deck (benches/start_state.py). At 0 dBm V_RF
+  still dipped by about 0.1 V between 0.3 us and 0.6 us at tt and was
+  settled by 0.7 us, so the windows start at 0.7 us.
+
+In the state kept (narrow mirror at a tenth, wide mirror and sinks strong,
+new tap gates), one stage at 0 dBm ran at 25.9% at tt from 0.9 us to 2 us,
+drifting down by 0.02 points a window, and settled at 19.9% at ff_hot; at
+ss_cold it swung between 18.7% and 26.6% with a period near 1 us and had
+not settled at 2 us. The low range did not settle in any of these runs: at
+four stages PCE fell from 9.0% to 8.3% over 2 us, with stage 1's V_AUX and
+clamp reference rising towards OUT1 (from 0.14 V to 0.09 V and from 0.10 V
+to 0.05 V below it), because at 0.2 V its sinks have no headroom above VSS
+and carry a few nA. State: in use. The high range misses 25% at ff_hot,
+where the replicas set V_AUX only 0.04 V below OUT1; the ringing at ss_cold
+and the low range's stage-1 bias are open.
+
+33. Sensitivity at ss_cold does not hold 1.0 V (open)
+=====================================================
+
+The sense bench reads three 1.5 us windows after 0.6 us, and at ss_cold its
+windows kept falling (892, 664 and 456 nA in the state of entry 32), so the
+row was never decided. The same deck (-17 dBm, six stages, V_RF held at
+1.0 V, schematic, ss_cold) was run for 20 us outside the sign-off. The
+delivered current, in 1 us windows, fell from 877 nA to +4.0 nA at 14 us to
+15 us and to -9.8 nA at 19 us to 20 us, with steps shrinking by about a
+quarter a microsecond, which extrapolates to about -14 nA. At ss_cold the
+array therefore does not hold V_RF at 1.0 V at -17 dBm. The cause is not
+isolated: the largest static loads known are the replica and
+clamp-reference sinks, two branches a stage of 15 Mohm at the stage
+outputs (entry 28), and the slow fall follows the stage bias nodes, which
+settle over microseconds (entry 32). Attempts on this row: the 680 um and
+2720 um sinks (entry 28) and the state of entry 32. State: open, best settled figure about -14 nA at ss_cold
+(extrapolated); at tt the bench reads 724 nA.
+
+34. Non-physical operating point of the clock-stop deck at ss_cold (fixed)
+==========================================================================
+
+With the tap gates of entry 32, the clock-stop deck at ss_cold read the
+discharge line low before EN fell (clkstop_discharge_on 10 nV against at
+least 1.5 V): the logic never discharged V_RF. The deck's operating point
+had put the limiter's shunt gate at -45 kV and V_RF at -0.77 V, against a
+1.0 V source through 20 kohm, and the transient kept it. The runaway node
+is the limiter's 5 Mohm res_xhigh_po, whose model is known to give false
+operating points of hundreds of volts; the cause was not traced further.
+Fix: the whole-circuit decks give the limiter's shunt gate and detector
+enable a nodeset at VSS, beside the divider's, and the operating point
+then holds V_RF at 0.9988 V. A run of the kit's model check at ss_cold
+also flags the limiter's 0.42/20 um pfet_01v8 (a negative channel-length
+modulation parameter in its bin), which the sign-off's decks do not check;
+that device is left as it is, since the limiter's rows are met at every
+corner and crossing.

@@ -27,9 +27,10 @@ at ss_cold.
 
 The clamp gate GC rides on X through a bootstrap MIM (CB), and its
 positive peaks are held by a small pfet (MPK) at a second reference GH,
-which a four-times-wider replica sets somewhat above GR. A mirror (MPL)
-feeds GC a tenth of the GH current, so the peak settles on MPK at a set
-current within a few microseconds. GC therefore swings with X a reduced
+which a four-times-wider replica sets somewhat above GR. A mirror (MPL) as
+wide as that replica feeds GC the GH current, so the peak settles on MPK at
+a set current within about a microsecond at 0 dBm (at a tenth of the
+current it crept for microseconds; design failures, entry 32). GC therefore swings with X a reduced
 threshold below it, and the clamp is compensated by less than the
 rectifier. A clamp gate held at GR drove the clamp backwards at its
 positive peaks at ff_hot, and with no lift current the clamp gate crept

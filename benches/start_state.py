@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Settled rectifier state for the PCE and lock benches to start from.
+
+    python3 benches/start_state.py CORNER RANGE COUNT [--us T]   one run, its state printed, its folder kept
+    python3 benches/start_state.py --all [-j N]                  every corner, range and count,
+                                                                 written to benches/start_state.json
+
+Each run is the pce bench's own deck (benches/harvest.py) at one of the
+locked corners, started from the state in benches/start_state.json (or from
+harvest.py's tables where it holds none) and run for T microseconds. The
+window of the last 200 RF cycles gives each running stage's output as a
+fraction of V_RF and its V_AUX (gr), clamp reference (gh), clamp gate (gc) and
+pump node (x) as mean offsets below its output, and the wide slice's nodes
+below OUT1. The stage bias nodes settle with time constants of about a
+microsecond in the low range, where a 0.9 us bench cannot reach them; the
+benches start here and their three windows still show whether they settled.
+"""
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import shutil
+import sys
+import tempfile
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from bayrex import measure  # noqa: E402
+from crossed import model_lines  # noqa: E402
+
+STATE = ROOT / "benches" / "start_state.json"
+RUN_US = {"low": 5.0, "high": 2.0}
+STAGE_NODES = ("gr", "gh", "gc", "x")
+WIDE_NODES = ("gr", "gc", "x")
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff" / "bayrex.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner):
+    lines = [f"* {corner['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             *model_lines(corner["process"], corner.get("res", "typ")),
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
+             *(f".param {name}={value}" for name, value in corner.get("params", {}).items())]
+    return "\n".join(lines) + "\n"
+
+
+def run(corner_name, range_name, count, run_us):
+    """One long run; returns the settled state and the PCE of its last window."""
+    corner = corners()[corner_name]
+    folder = pathlib.Path(tempfile.mkdtemp(prefix=f"start_{corner_name}_{range_name}{count}_"))
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(
+        "".join(path.read_text() + "\n" for path in sorted((ROOT / "cells").glob("bayrex_*.spice"))))
+    init = folder / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                     "set numdgt=10\nset ngbehavior=hsa\n")
+    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(corner["vdd"]),
+                      SIGNOFF_CORNER=corner_name, SPICE_USERINIT_DIR=str(init))
+    import harvest
+
+    settings = harvest.RANGES[range_name]
+    vdd = corner["vdd"]
+    v_start = harvest.start_voltage(settings, count)
+    wide = range_name == "high"
+    nodes = []
+    for stage in range(1, count + 1):
+        nodes += [f"xarr.out{stage}"] + [f"xarr.xs{stage}.{node}" for node in STAGE_NODES]
+    if wide:
+        nodes += [f"xarr.xw1.{node}" for node in WIDE_NODES]
+    vectors = ["v(vrf)", "i(Vload)"] + [f"v({node})" for node in nodes]
+    body = harvest.array_circuit(settings, count, vdd, v_start) + [
+        ".control", "set num_threads=1", "set wr_singlescale", "save " + " ".join(vectors),
+        f"tran {harvest.STEP_PS}p {run_us * 1e3:.1f}n 0 {harvest.STEP_PS}p",
+        "wrdata state.txt " + " ".join(vectors), ".endc"]
+    harvest.run_deck("state", "\n".join(body))
+    record = measure.read_wrdata(folder / "state.txt", ["vrf", "iload"] + nodes)
+    t = record["t"]
+    last = t > t[-1] - harvest.WINDOW_CYCLES / harvest.F_RF
+    mean = {name: float(np.mean(record[name][last])) for name in ["vrf", "iload"] + nodes}
+    vrf = mean["vrf"]
+    state = dict(vrf=round(vrf, 4),
+                 fractions=[round(mean[f"xarr.out{stage}"] / vrf, 4) for stage in range(1, count)],
+                 stages=[{node: round(mean[f"xarr.out{stage}"] - mean[f"xarr.xs{stage}.{node}"], 4)
+                          for node in STAGE_NODES} for stage in range(1, count + 1)])
+    if wide:
+        state["wide"] = {node: round(mean["xarr.out1"] - mean[f"xarr.xw1.{node}"], 4) for node in WIDE_NODES}
+    available = measure.available_power_w(settings["dbm"])
+    pce = 100 * vrf * mean["iload"] / available
+    return state, pce, folder
+
+
+def job(task):
+    corner_name, range_name, count = task
+    state, pce, folder = run(corner_name, range_name, count, RUN_US[range_name])
+    shutil.rmtree(folder)
+    return task, state, pce
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("corner", nargs="?")
+    parser.add_argument("range", nargs="?", choices=("low", "high"))
+    parser.add_argument("count", nargs="?", type=int)
+    parser.add_argument("--us", type=float)
+    parser.add_argument("--all", action="store_true")
+    parser.add_argument("-j", type=int, default=1)
+    args = parser.parse_args(argv[1:])
+    if args.all:
+        import harvest
+        tasks = [(corner, name, count) for corner in corners()
+                 for name, settings in harvest.RANGES.items() for count in settings["counts"]]
+        saved = json.loads(STATE.read_text()) if STATE.exists() else {}
+        with concurrent.futures.ProcessPoolExecutor(max_workers=args.j) as pool:
+            for (corner, name, count), state, pce in pool.map(job, tasks):
+                saved.setdefault(corner, {}).setdefault(name, {})[str(count)] = state
+                print(f"{corner} {name} {count}: V_RF {state['vrf']:.4f} V, last window {pce:.3f}%", flush=True)
+        saved["about"] = ("generated by benches/start_state.py --all: settled rectifier state, "
+                          "offsets in volts below each stage's output")
+        STATE.write_text(json.dumps(saved, indent=1, sort_keys=True) + "\n")
+        return 0
+    if args.corner not in corners() or args.range is None or args.count is None:
+        parser.error("give CORNER RANGE COUNT, or --all")
+    state, pce, folder = run(args.corner, args.range, args.count, args.us or RUN_US[args.range])
+    print(json.dumps(state))
+    print(f"last window {pce:.3f}% ({folder})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
