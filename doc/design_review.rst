@@ -127,10 +127,11 @@ first circuit was measured.
        one replica threshold below OUT, with the replica current drawn in
        the positive phase by an nfet gated by the pump node, and a
        bootstrapped clamp gate; stage 1 has a 64 um wide slice for the high
-       range (doc/rectifier.rst, failure notes 15 to 17 and 24). The high
-       range reaches the 25% row at tt and ss_cold; the low range and the
-       high range at ff_hot stay short (README results).
-     - pce_low, pce_high (pin_pct, rect_pct); failure notes 15 to 18, 24
+       range (doc/rectifier.rst, failure notes 15 to 17, 24 and 32). The
+       high range reaches the 25% row at tt and misses it at ff_hot; the
+       low range stays short at every corner (README results).
+     - pce_low, pce_high (pin_pct, rect_pct); failure notes 15 to 18, 24,
+       32
    * - DR-10
      - The sensitivity figure is printed with its sign inverted and read
        before it settles.
@@ -178,7 +179,9 @@ first circuit was measured.
      - Partly fixed. Each resistor section is one res_xhigh_po instance
        (the divider bench went from 50 s to 21 s at tt), the whole-circuit
        decks save only what they write, and bench CPU times are recorded
-       in the README. The lock runs still last until every trial times out.
+       in the README. The lock runs still last until every trial crosses
+       or times out; the CI rehearsal of commit 041438f took about 73
+       minutes on eight cores.
      - README bench times; CI run time
 
 2. Review of the revised rectifier

@@ -1,6 +1,6 @@
-=====================
+======================
 BAYREX design failures
-=====================
+======================
 
 Each entry is a failure met while designing, with its cause and the fix
 taken, or the state in which it was left. Figures are schematic runs at tt
@@ -174,7 +174,7 @@ and stage 1, whose IN is VSS, gets none. With RF off the gates sit at lower
 DC nodes, so a one-stage count would short V_RF to ground.
 
 16. Stage attempt 2: replica-referenced V_AUX with swing-driven sinks (open)
-===========================================================================
+============================================================================
 
 The rectifier gate was held on a cap_mim_m3_1 (V_AUX) one replica threshold
 below OUT: a pfet_01v8_lvt of the pass length, diode-connected from OUT,
@@ -411,8 +411,8 @@ against 1.5 uA, and the low-range PCE and chain figures were about 2.5
 points high. Fix: the wide slice's n-well is switched from OUT to VMAX when
 parked, with a 0.8 pF cap_mim_m3_1 to hold it, and MPK refers to that well.
 
-27. Trials too slow to cross the window (open)
-==============================================
+27. Trials too slow to cross the window (open in the low range)
+================================================================
 
 With the new stage the whole-circuit lock runs at tt still time out in
 every trial. In the low range V_RF settles near 0.8 V at the best count,
@@ -428,11 +428,23 @@ best count then took 67 clocks from 0.44 V to 0.67 V in the high range, and
 the low range still did not cross. Cause: at 32 MHz, 64 clocks hold only
 about 0.2 V of recharge in either range, so the window must be at most
 0.2 V wide in V_RF, which with the 0.4 V and 0.6 V thresholds means a ratio
-of 1.0. State: open. The next step is a divider that passes V_RF straight
+of 1.0. The next step is a divider that passes V_RF straight
 to the comparators during the trials (ratio 1.0 in both ranges).
 
+With the tap gates and the wide slice's bias of entry 32, one stage in the
+high range crossed its trial in 59 to 101 half clocks of 128 at tt, ss_cold
+and ff_hot and in all five mismatch samples (CI rehearsal of commit
+041438f), so the high range locks one stage on its own trial. In the low
+range every trial still timed out at tt and ss_cold and in all five
+samples (ratios 0.710 to 0.874); at ff_hot four stages crossed. Four
+stages, the best count,
+settle near 0.72 V, so the recharge from 0.41 V towards 0.61 V slows near
+the top of the window. State: open in the low range; the window cannot move
+below 0.4 V of V_RF with a divider, so the low range needs a higher
+settled V_RF, which is the PCE row's own shortfall.
+
 28. Sink currents loaded the chain at -17 dBm (fixed in part)
-============================================================
+=============================================================
 
 With 680 um sink resistors (about 3.9 Mohm), every running stage drew two
 branches of about 0.1 uA to 0.2 uA from its output to VSS. At -17 dBm, with

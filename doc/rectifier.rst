@@ -1,6 +1,6 @@
-=====================
+======================
 BAYREX rectifier array
-=====================
+======================
 
 1. Stage
 ========

@@ -24,7 +24,7 @@ whichever supply is up.
                                    ^                                          |
  CLK, EN, RANGE ----------> +------+----------+ CMP_LO  +-------------+  k.VRF  +---------+
  CODE[2:0], LOCK <--------- | bayrex_search   |<--------| 2 x         |<--------| divider |<-+
-                            | (SystemVerilog) | CMP_HI  | bayrex_comp |         | k 0.9/0.8
+                            | (SystemVerilog) | CMP_HI  | bayrex_comp |         | k 0.98/0.9
                             +-----------------+         +------+------+         +---------+
                                                                ^ 0.4 V, 0.6 V
                              VREF 1.2 V ---> bayrex_ladder (res_xhigh_po)
@@ -37,63 +37,70 @@ The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
 schematic of the replica-compensated array described in `doc/rectifier.rst`
 (no layout is drawn yet), from the CI rehearsal of this version: `.ci/run`
-on a clean clone of commit 408e1d2 with an empty HOME and CI=true, on
-2026-12-20 from 18:01 to 19:24 UTC on eight cores (about 83 minutes),
-which ended with SIGNOFF OPEN and exit 0. Figures from other runs are named.
+on a clean clone of commit 041438f with an empty HOME and CI=true, on
+2026-12-20 from 22:56 to 00:09 UTC on eight cores (about 73 minutes), which
+ended with SIGNOFF OPEN: 21 of 41 spec items passed, and every failure is
+in the pending list. Figures from other runs are named.
 
 | Row | Limit | Figure (worst corner; tt) | State |
 |---|---|---|---|
-| sensitivity | at least 10 nA | not measured at ss_cold (windows +836, +635, +443 nA, falling); 690 nA settled estimate at tt, 1723 nA at ff_hot | pending |
-| pce_low | at least 12% | not measured at tt and ss_cold: the windows of six stages still fall (8.51%, 8.47%, 8.39% at tt; 5.12% to 4.89% at ss_cold); 10.4% at ff_hot (four stages), which VDD current through the parked wide slice inflates (review finding RV-8) | pending |
-| pce_high | at least 25% | 17.8% at ff_hot (one stage); not measured at tt (three stages fall from 9.07% to 8.28%) or ss_cold (the windows of two stages turn back); one stage read 25.5% at tt and 28.6% at ss_cold in signoff sim runs of an earlier state of this stage | pending |
-| leakage | at most 100 nA, ff_hot | 1583 nA (count 1) | pending |
-| lock_low | ratio at least 0.90 | 0.777 (ss_cold); 0.807 at tt, where every trial timed out and six stages locked; 1.0 at ff_hot (four stages, two trials timed out) | pending |
-| lock_high | ratio at least 0.90 | 0.303 (ff_hot, every trial timed out); 1.0 at tt and ss_cold (one stage, the other two trials timed out) | pending |
-| lock_low_mismatch, lock_high_mismatch | ratio at least 0.90, 5 samples | low 0.776 to 0.837, every trial timed out in all five; high 1.0 in samples 1, 3 and 5 and 0.345, 0.359 in samples 2 and 4 | pending |
+| sensitivity | at least 10 nA | not measured at ss_cold (windows +892, +664, +456 nA, falling; a 20 us run of the same deck outside the sign-off fell to -9.8 nA and extrapolates to about -14 nA); 724 nA settled estimate at tt, 1811 nA at ff_hot | pending |
+| pce_low | at least 12% | 3.84% (ss_cold); 8.06% at tt, 11.37% at ff_hot (four stages at every corner, settled) | pending |
+| pce_high | at least 25% | 19.94% (ff_hot, one stage); 25.81% at tt; not measured at ss_cold, where one stage's windows ring (27.0%, 25.9%, 25.0%) | pending |
+| leakage | at most 100 nA, ff_hot | 2735 nA (count 1) | pending |
+| lock_low | ratio at least 0.90 | 0.710 (ss_cold) and 0.858 at tt, where every trial timed out and six stages locked; 1.0 at ff_hot (four stages crossed) | pending |
+| lock_high | ratio at least 0.90 | 1.0 at every corner: one stage crossed its own trial (59 to 101 half clocks of 128) | met |
+| lock_low_mismatch | ratio at least 0.90, 5 samples | 0.852 to 0.874, every trial timed out in all five | pending |
+| lock_high_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five | met |
 | search_time | at most 20 us, tt | 14.1 us | met |
-| control_current | at most 1.5 uA, tt | 1.03 uA (3.2 uA at ff_hot, where the row does not apply; RV-8) | met |
+| control_current | at most 1.5 uA, tt | 1.24 uA (3.7 uA at ff_hot, where the row does not apply; RV-8) | met |
 | bias_startup | at most 2 us | 0.80 us (ss_cold) | met |
-| limiter_peak | at most 1.98 V | 1.844 V (ss_cold); 1.813 V | met |
+| limiter_peak | at most 1.98 V | 1.846 V (ss_cold); 1.814 V | met |
 | model_agreement | at most 3 pp | model not built | pending |
 | logic_bench, logic_reset | 0 | benches not built | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
-| pce_high_stretch (stretch) | at least 35%, tt | not measured (see pce_high) | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | -3.2 nA at -20 dBm | not met |
+| pce_high_stretch (stretch) | at least 35%, tt | 25.81% | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | +11.4 nA at -20 dBm | met |
 
 The project's own rows, from the design review and the block budgets, are
 given next.
 
 | Row | Limit | Figure (worst corner) | State |
 |---|---|---|---|
-| lock_low_timeouts, lock_high_timeouts | at most 2 trials | 3 (low, tt and ss_cold; high, ff_hot) | pending |
-| lock_low_informed, lock_high_informed | locked count's trial crossed | timed out (low at tt and ss_cold, high at ff_hot) | pending |
-| sense_settled | gap at most 0.5 nA | 54 nA (tt), 5.1 nA (ff_hot), none at ss_cold | pending |
-| pce_low_settled, pce_high_settled | gap at most 0.2 points | not measured (windows not settled) | pending |
+| lock_low_timeouts, lock_high_timeouts | at most 2 trials | low 3 (tt and ss_cold); high 2 | low pending, high met |
+| lock_low_informed, lock_high_informed | locked count's trial crossed | low timed out at tt and ss_cold; high crossed | low pending, high met |
+| sense_settled | gap at most 0.5 nA | 63 nA (tt), 32 nA (ff_hot), none at ss_cold | pending |
+| pce_low_settled | gap at most 0.2 points | 0.143 (ff_hot) | met |
+| pce_high_settled | gap at most 0.2 points | 0.052 (tt), 0.011 (ff_hot), none at ss_cold | pending |
 | device stress (no row yet) | at most 1.95 V | not run on this array; 2.95 V on the first cut | pending part |
-| novdd_backfeed | at most 1 uA into VDD | 1.49 uA (ff_hot); 1.42 uA | pending |
+| novdd_backfeed | at most 1 uA into VDD | 1.45 uA (ff_hot); 1.13 uA | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V (ss_cold), 42 uV, 1.1 uV (ff_hot) | met |
-| clkstop_current | at most 50 nA | 1075 nA (ff_hot, read at 10 us); 21 nA | pending |
-| clkstop_settled | drift within 1 nA | 5.6 nA (ff_hot) | pending |
-| vmax_tracking | at most 100 mV | 240 mV (ss_cold); 18 mV | pending |
+| clkstop_current | at most 50 nA | 1208 nA (ff_hot, read at 10 us) | pending |
+| clkstop_settled | drift within 1 nA | 1.87 nA (ff_hot) | pending |
+| vmax_tracking | at most 100 mV | 217 mV (ss_cold) | pending |
 | comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
 | divider_ratio_low, divider_ratio_high | 0.98, 0.9 within 0.005 | 0.98002 to 0.98006, 0.90017 to 0.90018 | met |
 | limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.671 V (ff_hot), 1.939 V (ss_cold) | met |
 | limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 23.0 nA, 2.05 nA (ff_hot) | met |
 | limiter_stable_low | at most 10 mV | 1.13 mV (ff_hot) | met |
 
-The rectifier now converts: in the high range one stage with its wide
-slice reached 25.5% at tt and 28.6% at ss_cold, against 4.7% for the first
-cut, and the low range about 8% to 10% at tt against 0.5%. In the high
-range the search now locks one stage on real trials at tt and ss_cold.
-Three things remain open. First, the clamp gates settle over microseconds, so the PCE
-benches, which refuse windows that do not settle, print no PCE at most
-corners; the figures above come from earlier runs of the same stage.
-Second, the low-range trials and the high-range trials at ff_hot still
-time out: at 32 MHz the 64-clock limit holds only about 0.2 V of recharge, so the divider must
-pass V_RF to the comparators at a ratio of 1.0 (design failures, entry 27).
-Third, with RF off the compensated pass devices conduct, so the leakage row
-needs the RF presence detector. The stage attempts and these faults are in
-`doc/failures.rst`, the design of the array in `doc/rectifier.rst`, and the
+The planted fault (stage 4's park lines swapped) is not caught, because the
+sensitivity row it is meant to move is not met at every corner without it.
+
+In the high range one stage with its wide slice now converts 25.8% at tt,
+and the search locks it on its own trial at every corner and in every
+mismatch sample. Four things remain open. First, the high range misses 25%
+at ff_hot (19.9%), where the replicas set V_AUX only 0.04 V below OUT1, and
+at ss_cold one stage's output rings with a period near 1 us, so its windows
+do not settle. Second, the low range converts 3.8% to 11.4%: the match
+passes 38% to 53% of the available power, and stage 1, whose output sits
+near 0.2 V, has no headroom for its bias sinks. Its settled V_RF, 0.72 V at
+tt, is too low for the trials to cross the 0.41 V to 0.61 V window within
+64 clocks, so the low range locks blind. Third, at ss_cold the array does
+not hold 1.0 V at -17 dBm once its bias settles. Fourth, with RF off the
+compensated pass devices conduct, so the leakage row needs the RF presence
+detector. The stage attempts and these faults are in `doc/failures.rst`
+(entries 24 to 34), the design of the array in `doc/rectifier.rst`, and the
 review findings in `doc/design_review.rst`.
 
 The PCE benches load V_RF with the range's resistor and a small capacitor
@@ -102,7 +109,7 @@ nodes from the settled state in `benches/start_state.json`, and read three
 windows of 200 RF cycles after 700 ns (design failures, entries 25 and 32).
 The lock benches read one window ending at 900 ns for each count. The start
 state is generated by `make start-state` (benches/start_state.py, long runs
-of the PCE deck at each locked corner, about 25 minutes on seven cores); it must
+of the PCE deck at each locked corner, about 23 minutes on seven cores); it must
 be made again when a cell of the rectifier changes, and a bench whose
 windows then fail to settle shows that it was not.
 
@@ -146,11 +153,11 @@ fifteen others, so their times are upper bounds.
 |---|---|---|
 | sense, sense_m20 | tt | about 12 min at 5.1 us and 40 ps, sharing the cores |
 | stress | tt | about 44 min (seven cases, first cut) |
-| pce_low | tt | about 12 min when all three counts run (three windows after 250 ns each), sharing the cores |
-| pce_high | tt | about 12 min, sharing the cores |
+| pce_low | tt | about 8 min for three counts (three windows after 700 ns each), in the CI rehearsal of this version |
+| pce_high | tt | about 8 min, in the CI rehearsal of this version |
 | leak | ff_hot | about 2 min (six counts) |
-| lock_low | tt | about 30 min to LOCK at 14 us, then three 600 ns PCE runs, sharing the cores |
-| lock_high | tt | about 35 min to LOCK at 16 us, sharing the cores |
+| lock_low | tt | about 26 min to LOCK at 14 us, then three 900 ns PCE runs, in the CI rehearsal of this version |
+| lock_high | tt | about 28 min to LOCK at 14 us, then three 900 ns PCE runs, in the CI rehearsal of this version |
 | bias_start | tt | 7 s (first cut) |
 | vmax | tt | 405 s (first cut) |
 | novdd | tt | 272 s (first cut) |
@@ -161,12 +168,14 @@ fifteen others, so their times are upper bounds.
 
 The whole circuit (the logic through d_cosim) ran at
 about 110 s of CPU per simulated microsecond with a 40 ps step on the first cut. Every lock
-run lasts until every trial has timed out, so a whole `signoff run` with its
+run lasts until every trial has crossed or timed out, so a whole `signoff run` with its
 16 lock runs (three corners and five mismatch samples for each range) took
-99 minutes on eight cores in CI for the previous version and about 83
-minutes in the rehearsal of this one (spec check 4648 s, fault check
-338 s), far over the 30-minute aim and within the 120-minute limit on eight
-cores. On two cores it would not finish within 120 minutes.
+99 minutes on eight cores in CI for the first cut, about 83 minutes for the
+previous state of this array and about 73 minutes in the rehearsal of this
+one (spec check 4048 s, fault check 353 s), far over the 30-minute aim and
+within the 120-minute limit on eight cores. On two cores it would not
+finish within 120 minutes. The start state (`make start-state`) is not part
+of CI; it took about 23 minutes on seven cores.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
 ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs use
