@@ -158,14 +158,14 @@ def stage_conditions(prefix, count, v_start, vmax):
         if stage <= count:
             out = v_start * fractions[stage - 1]
             conditions.append(f"v({prefix}.out{stage})={out:.4f}")
-            conditions += [f"v({prefix}.xs{stage}.{node})={out - offset:.4f}"
+            conditions += [f"v({prefix}.{node}{stage})={out - offset:.4f}"
                            for node, offset in state["stages"][stage - 1].items()]
         else:
             conditions.append(f"v({prefix}.out{stage})={vmax:.4f}")
-            conditions += [f"v({prefix}.xs{stage}.{node})={vmax:.4f}" for node in PARKED_NODES]
+            conditions += [f"v({prefix}.{node}{stage})={vmax:.4f}" for node in PARKED_NODES]
     if "wide" in state:
         out = v_start * fractions[0]
-        conditions += [f"v({prefix}.xw1.{node})={out - offset:.4f}" for node, offset in state["wide"].items()]
+        conditions += [f"v({prefix}.{node}w)={out - offset:.4f}" for node, offset in state["wide"].items()]
     return conditions
 
 

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 * The deck sets rf_dbm.
 .include $ROOT/benches/rf_low.inc
+.include $ROOT/cells/bayrex_analog.spice
 Vdd     vdd    0      {vdd}
 Vref    vref   0      {vref}
 
@@ -22,12 +23,12 @@ Vhold   vrf    0      1.0
 * stage nodes as an 8 us run at tt of an earlier state of the stage left
 * them, so the run starts nearer its settled state
 .ic v(xana.xarray.out1)=0.724 v(xana.xarray.out2)=0.78 v(xana.xarray.out3)=0.853 v(xana.xarray.out4)=0.9 v(xana.xarray.out5)=0.955
-+ v(xana.xarray.xs1.gr)=0.493 v(xana.xarray.xs1.gh)=0.536 v(xana.xarray.xs1.gc)=0.491
-+ v(xana.xarray.xs2.gr)=0.544 v(xana.xarray.xs2.gh)=0.588 v(xana.xarray.xs2.gc)=0.533
-+ v(xana.xarray.xs3.gr)=0.611 v(xana.xarray.xs3.gh)=0.655 v(xana.xarray.xs3.gc)=0.591
-+ v(xana.xarray.xs4.gr)=0.654 v(xana.xarray.xs4.gh)=0.699 v(xana.xarray.xs4.gc)=0.624
-+ v(xana.xarray.xs5.gr)=0.705 v(xana.xarray.xs5.gh)=0.751 v(xana.xarray.xs5.gc)=0.676
-+ v(xana.xarray.xs6.gr)=0.767 v(xana.xarray.xs6.gh)=0.813 v(xana.xarray.xs6.gc)=0.732
++ v(xana.xarray.gr1)=0.493 v(xana.xarray.gh1)=0.536 v(xana.xarray.gc1)=0.491
++ v(xana.xarray.gr2)=0.544 v(xana.xarray.gh2)=0.588 v(xana.xarray.gc2)=0.533
++ v(xana.xarray.gr3)=0.611 v(xana.xarray.gh3)=0.655 v(xana.xarray.gc3)=0.591
++ v(xana.xarray.gr4)=0.654 v(xana.xarray.gh4)=0.699 v(xana.xarray.gc4)=0.624
++ v(xana.xarray.gr5)=0.705 v(xana.xarray.gh5)=0.751 v(xana.xarray.gc5)=0.676
++ v(xana.xarray.gr6)=0.767 v(xana.xarray.gh6)=0.813 v(xana.xarray.gc6)=0.732
 
 .control
 set num_threads=1

@@ -2,10 +2,12 @@
 * bayrex_array.spice  six rectifier stages, wide slice and tap gates
 * ---------------------------------------------------------------------------
 * TN/TP close tap k (VMAX domain, complementary). PK/PKB park stage k and
-* PW/PWB the wide slices. Stage 1 is never parked, so its park inputs are
-* tied inactive here. Only stage 1 has a wide slice: each parked slice adds
-* about 0.16 pF to the low-range C_in, so PW2, PW3 and their complements
-* have no load.
+* PW/PWB the wide slices. Stage k's pump node, bootstrap plate, V_AUX, clamp
+* gate and clamp reference are the nets Xk, Bk, GRk, GCk and GHk, and the
+* wide slice's are XW, GRW and GCW. Stage 1
+* is never parked, so it has no park switches and its sinks end on VSS.
+* Only stage 1 has a wide slice: each parked slice adds about 0.16 pF to the
+* low-range C_in, so PW2, PW3 and their complements have no load.
 .subckt bayrex_array RF VRF VMAX VSS
 + TN1 TN2 TN3 TN4 TN5 TN6 TP1 TP2 TP3 TP4 TP5 TP6
 + PK2 PK3 PK4 PK5 PK6 PKB2 PKB3 PKB4 PKB5 PKB6 PW1 PW2 PW3 PWB1 PWB2 PWB3
@@ -13,9 +15,11 @@
 * ---------------------------------------------------------------- stages 1 to 3
 * 24 um keeps the low-range C_in small; 1.25 pF coupling is about ten
 * times the pump-node device capacitance
-XS1  RF  VSS   OUT1 VSS  VMAX VMAX VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
-XS2  RF  OUT1  OUT2 PK2  PKB2 VMAX VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
-XS3  RF  OUT2  OUT3 PK3  PKB3 VMAX VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
+XS1  RF  VSS   OUT1 X1 X1 GR1 GC1 GH1 VSS VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
+XS2  RF  OUT1  OUT2 X2 B2 GR2 GC2 GH2 PK2 VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
+XS3  RF  OUT2  OUT3 X3 B3 GR3 GC3 GH3 PK3 VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=25
+XP2  X2  B2  GR2 GC2 GH2 PK2 PKB2 VMAX VSS bayrex_park
+XP3  X3  B3  GR3 GC3 GH3 PK3 PKB3 VMAX VSS bayrex_park
 
 * ---------------------------------------------------------------- wide slice of stage 1
 * 64 um for 0.22 mA at 0 dBm; wider converted less at tt. Its sinks are an
@@ -23,13 +27,16 @@ XS3  RF  OUT2  OUT3 PK3  PKB3 VMAX VSS bayrex_stage wpass=24 ccw=25 cbw=15 cow=2
 * 1.1 V OUT1 in the high range only, and the deeper V_AUX gained 1.6 points
 * of PCE at one stage, tt, at the cost of RF-off leakage (design failures,
 * entry 32). Parked in the low range they are off.
-XW1  RF  VSS   OUT1 PW1  PWB1 VMAX VSS bayrex_wide wpass=64 wrep=3 ccw=40 cbw=25 cow=30 lsink=340
+XW1  RF  VSS   OUT1 XW GRW GCW PW1 PWB1 VMAX VSS bayrex_wide wpass=64 wrep=3 ccw=40 cbw=25 cow=30 lsink=340
 
 * ---------------------------------------------------------------- stages 4 to 6
 * a few uA each in the low range only
-XS4  RF  OUT3  OUT4 PK4  PKB4 VMAX VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
-XS5  RF  OUT4  OUT5 PK5  PKB5 VMAX VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
-XS6  RF  OUT5  OUT6 PK6  PKB6 VMAX VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
+XS4  RF  OUT3  OUT4 X4 B4 GR4 GC4 GH4 PK4 VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
+XS5  RF  OUT4  OUT5 X5 B5 GR5 GC5 GH5 PK5 VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
+XS6  RF  OUT5  OUT6 X6 B6 GR6 GC6 GH6 PK6 VSS bayrex_stage wpass=16 ccw=15 cbw=10 cow=20
+XP4  X4  B4  GR4 GC4 GH4 PK4 PKB4 VMAX VSS bayrex_park
+XP5  X5  B5  GR5 GC5 GH5 PK5 PKB5 VMAX VSS bayrex_park
+XP6  X6  B6  GR6 GC6 GH6 PK6 PKB6 VMAX VSS bayrex_park
 
 * ---------------------------------------------------------------- tap gates
 * T1 to T3 carry 0.1 mA to 0.25 mA in the high range. The pfet's n-well is
@@ -55,9 +62,4 @@ XTN5 OUT5 TN5 VRF  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XTP5 OUT5 TP5 VRF  VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTN6 OUT6 TN6 VRF  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP6 OUT6 TP6 VRF  VMAX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ---------------------------------------------------------------- wiring
-* RF pin and spine, V_RF rail
-CRF  RF   VSS  40f
-CVRF VRF  VSS  40f
 .ends

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* bayrex_stage.spice  replica-compensated rectifier stage with park
+* bayrex_stage.spice  replica-compensated rectifier stage
 * ---------------------------------------------------------------------------
 * V_AUX (GR) is held on a cap_mim_m3_1 to OUT. In the negative phase the
 * replica pfet MRP restores it to one threshold below OUT, and in the
@@ -11,26 +11,23 @@
 * The clamp gate GC rides on X through CB, and its positive peaks are held
 * by MPK at a second, four-times-wider replica (GH) below OUT and lifted by
 * MPL, so the clamp gets less compensation than the rectifier. The series
-* switch MBN/MBP opens CB when the stage is parked, because a parked pump
-* node swings 2.5 V at 0 dBm and a held GC would otherwise dissipate its
-* coupling current.
-.subckt bayrex_stage RF IN OUT PK PKB VMAX VSS
-+ wpass=24 wrep=1 wgh=4 wlift=0.42 lsink=2720 ccw=25 cbw=15 caw=6 cow=25 cx=5f
+* switch in bayrex_park opens CB when the stage is parked, because a parked
+* pump node swings 2.5 V at 0 dBm and a held GC would otherwise dissipate
+* its coupling current.
+*
+* The park devices are in bayrex_park, which the array adds to stages 2 to
+* 6. Stage 1 is never parked, so it ties B to X and SINK to VSS and carries
+* no device that it does not use.
+.subckt bayrex_stage RF IN OUT X B GR GC GH SINK VSS
++ wpass=24 wrep=1 wgh=4 wlift=0.42 lsink=2720 ccw=25 cbw=15 caw=6 cow=25
 
 * ---------------------------------------------------------------- coupling
-* bottom plates from the kit's metal3 figures, 12.4 aF/um2 and 41 aF/um
 XCC   X      RF     sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
-CBP   RF     VSS    {ccw*ccw*12.4e-18 + 4*ccw*41e-18 + 3f}
-CXW   X      VSS    {cx + cbw*cbw*12.4e-18 + 4*cbw*41e-18}
 
 * ---------------------------------------------------------------- clamp, IN to X
 XMPC  X      GC     IN     OUT   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35
 + ad={wpass*0.29} as={wpass*0.29} pd={2*wpass+0.58} ps={2*wpass+0.58}
 XCB   GC     B      sky130_fd_pr__cap_mim_m3_1 w={cbw} l={cbw}
-XMBN  B      PKB    X      VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP  B      PK     X      VMAX  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPK  GH     GH     GC     OUT   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 * MPL mirrors a tenth of the GH current into GC, so GC's peak settles on
@@ -52,24 +49,14 @@ XCA   GR     OUT    sky130_fd_pr__cap_mim_m3_1 w={caw} l={caw}
 XMRP  GR     GR     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w={wrep} l=0.35
 + ad={wrep*0.29} as={wrep*0.29} pd={2*wrep+0.58} ps={2*wrep+0.58}
 XRS   GR     NS     VSS    sky130_fd_pr__res_xhigh_po w=0.35 l={lsink}
-XMNS  NS     X      PK     VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XMNS  NS     X      SINK   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGH  GH     GH     OUT    OUT   sky130_fd_pr__pfet_01v8_lvt w={wgh} l=0.35
 + ad={wgh*0.29} as={wgh*0.29} pd={2*wgh+0.58} ps={2*wgh+0.58}
 XRH   GH     NH     VSS    sky130_fd_pr__res_xhigh_po w=0.35 l={lsink}
-XMNH  NH     X      PK     VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XMNH  NH     X      SINK   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH   GH     OUT    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* ---------------------------------------------------------------- park
-* Weak on purpose: a parked pump node still couples into GR and GC, and a
-* strong pull-up would turn that current into loss.
-XMUR  GR     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUC  GC     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUH  GH     PKB    VMAX   VMAX  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- output hold
 XCO   OUT    VSS    sky130_fd_pr__cap_mim_m3_1 w={cow} l={cow}

@@ -10,13 +10,11 @@
 * gate peaks are held by MPK one small threshold above OUT. A replica
 * reference there, as in bayrex_stage, drives the clamp backwards at the
 * positive peaks of a 0 dBm swing (rectifier efficiency 26% against 33%).
-.subckt bayrex_wide RF IN OUT PK PKB VMAX VSS
-+ wpass=64 wrep=3 wlift=3 lsink=2720 ccw=40 cbw=25 caw=10 cow=30 cx=8f
+.subckt bayrex_wide RF IN OUT X GR GC PK PKB VMAX VSS
++ wpass=64 wrep=3 wlift=3 lsink=2720 ccw=40 cbw=25 caw=10 cow=30
 
 * ---------------------------------------------------------------- coupling
 XCC   X      RF     sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}
-CBP   RF     VSS    {ccw*ccw*12.4e-18 + 4*ccw*41e-18 + 3f}
-CXW   X      VSS    {cx + cbw*cbw*12.4e-18 + 4*cbw*41e-18}
 
 * ---------------------------------------------------------------- clamp, IN to X
 XMPC  X      GC     IN     WELL   sky130_fd_pr__pfet_01v8_lvt w={wpass} l=0.35

@@ -52,8 +52,8 @@ def test_start_state_from_the_file_for_the_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     assert harvest.start_voltage(harvest.RANGES["high"], 1) == 1.1
     conditions = harvest.stage_conditions("xarr", 1, 1.0, 1.8)
-    assert "v(xarr.xs1.gc)=0.1000" in conditions
-    assert "v(xarr.xw1.gc)=0.2000" in conditions
+    assert "v(xarr.gc1)=0.1000" in conditions
+    assert "v(xarr.gcw)=0.2000" in conditions
     assert "v(xarr.out2)=1.8000" in conditions
 
 
