@@ -45,11 +45,11 @@ CLKSTOP_VECTORS = {"disl": "v(xana.disl)", "ena": "v(ena_a)", "idd": "i(Vdd)", "
 
 # ---------------------------------------------------------------- clock-stop timing
 # EN falls during the first trial's discharge. The clock makes one more
-# (falling) edge at 4.609 us and stops. The supply current still moves by
+# (falling) edge at 2.609 us and stops. The supply current still moves by
 # tens of nA for about 2 us after that, so it is read at 10 us and its drift
 # over the last microsecond is printed.
-CLKSTOP_EN_FALL_NS = 4600
-CLKSTOP_CLOCK_STOP_NS = 4615
+CLKSTOP_EN_FALL_NS = 2600
+CLKSTOP_CLOCK_STOP_NS = 2615
 CLKSTOP_END_NS = 10000
 
 
@@ -72,6 +72,7 @@ def whole_circuit(vdd, range_level, en_wave, clock_stop_ns=None):
     image = cosim_image()
     clock = f"pulse(0 {vdd} 0 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)"
     lines = [
+        f".include {ROOT / 'cells' / 'bayrex_analog.spice'}",
         f"Vdd vdds 0 {vdd}",
         "Rdd vdds vdd 0.5",
         "Cdd vdd 0 20p",

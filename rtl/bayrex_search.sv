@@ -23,7 +23,7 @@ module bayrex_search (
   // Limits
   // ---------------------------------------------------------------------------
   localparam logic [7:0] RANGE_FILL_CLOCKS = 8'd2;
-  localparam logic [7:0] SETTLE_CLOCKS     = 8'd128;
+  localparam logic [7:0] SETTLE_CLOCKS     = 8'd64;
   localparam logic [7:0] DISCHARGE_CLOCKS  = 8'd64;
   localparam logic [7:0] RECHARGE_CLOCKS   = 8'd128;
   localparam logic [7:0] WINDOW_CLOCKS     = 8'd64;

@@ -289,7 +289,7 @@ module search_tb;
     // fastest count in each range
     set_rates(0, 0, 0, 70, 48, 80);
     run_search("low range fastest", 1'b0, 5, 0, 80, 48, 70);
-    check(between(first_discharge_clocks, 128, 136), "settle time",
+    check(between(first_discharge_clocks, 64, 72), "settle time",
           $sformatf("first discharge %0d clocks after en", first_discharge_clocks));
     set_rates(40, 70, 90, 0, 0, 0);
     run_search("high range fastest", 1'b1, 1, 0, 90, 70, 40);
@@ -348,7 +348,7 @@ module search_tb;
           && score[3] == 128 && score[2] == 128 && score[1] == 128,
           "discharge limit",
           $sformatf("code %0d lock %b timeouts %0d", code, lock, dut.timeouts));
-    check(between(lock_clocks, 128 + 3 * 64, 128 + 3 * 68),
+    check(between(lock_clocks, 64 + 3 * 64, 64 + 3 * 68),
           "discharge limit duration", $sformatf("lock after %0d clocks", lock_clocks));
     discharge_broken = 1'b0;
 
@@ -368,7 +368,7 @@ module search_tb;
             "range change restarts",
             $sformatf("code %0d lock %b trials %0d order %0d %0d %0d", code, lock, trials,
                       order[0], order[1], order[2]));
-      check(clock_count - change_clocks >= 128, "range change settles again",
+      check(clock_count - change_clocks >= 64, "range change settles again",
             $sformatf("lock %0d clocks after the change", clock_count - change_clocks));
     end
 
