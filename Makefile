@@ -7,21 +7,24 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending crossed start-state clean
+.PHONY: all main test check signoff pending crossed start-state layout extract picture clean
 
 all: cosim
 
 # ---------------------------------------------------------------- main job
 # Whole circuit with its logic, low range, typical corner: searches, locks,
 # and prints the locked code and the PCE ratio.
-main: cosim
+main: cosim extract
 	$(SIGNOFF) sim $(CONFIG) lock_low --corner tt --samples 0
 
 # ---------------------------------------------------------------- tests
 test: cosim
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: cosim
+# Every configuration in signoff/. KLayout's DRC of the drawn array runs on
+# one thread, which signoff gives it only with -j 1.
+signoff: cosim extract
+	$(SIGNOFF) run signoff/bayrex_array.toml -j 1
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -31,15 +34,36 @@ pending:
 check: test signoff pending
 
 # ---------------------------------------------------------------- crossed corners
-# Short benches once at crossed corners, outside CI; writes doc/crossed.rst.
-crossed: cosim
+# Short benches through signoff sim at the corners of benches/crossed.toml.
+# Runs outside CI and writes doc/crossed.rst.
+crossed: cosim extract
 	$(PYTHON) benches/crossed.py
 
 # ---------------------------------------------------------------- start state
 # Settled rectifier state for the PCE and lock benches; writes
 # benches/start_state.json. Run it again when a rectifier cell changes.
-start-state:
+start-state: extract
 	$(PYTHON) benches/start_state.py --all -j 7
+
+# ---------------------------------------------------------------- layout
+# Drawn rectifier array. Its simulated netlist is Magic's extraction, taken
+# through signoff extract, with each sink's segments and each device's
+# fingers merged, because every res_xhigh_po instance costs time at every
+# step.
+layout: build/layout/bayrex_array.gds
+
+build/layout/bayrex_array.gds: layout/bayrex_array.py
+	$(PYTHON) layout/bayrex_array.py build/layout
+
+extract: build/layout/bayrex_array.sim.spice
+
+# layout picture for the documents (committed, so not part of check)
+picture: build/layout/bayrex_array.gds
+	$(PYTHON) layout/plot.py build/layout/bayrex_array.gds doc/bayrex_array.png 1600
+
+build/layout/bayrex_array.sim.spice: build/layout/bayrex_array.gds layout/merge_extracted.py $(wildcard cells/bayrex_*.spice)
+	$(SIGNOFF) extract signoff/bayrex_array.toml -D simulated=
+	$(PYTHON) layout/merge_extracted.py build/extracted/bayrex_array.spice $@
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 * the complements follow. The wide-slice park lines are decoded from those
 * levels and range_level as the logic does: a wide slice runs only in the high
 * range and at stages up to the selected count.
+.include $ROOT/cells/bayrex_analog.spice
 Vref    vref   0      {vref}
 Vrange  range  0      {range_level}
 XANA rf vrf vdd 0 vref range 0 0 0

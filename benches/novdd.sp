@@ -6,6 +6,7 @@ BAYREX RF on with VDD absent, then VDD ramping
 .param rf_dbm = 0
 .param range_level = 0
 .include $ROOT/benches/rf_high.inc
+.include $ROOT/cells/bayrex_analog.spice
 Vdd     vdd    0      pwl(0 0 1u 0 1.5u {vdd} 2u {vdd})
 Vref    vref   0      pwl(0 0 1u 0 1.5u {vref} 2u {vref})
 Vrange  range  0      0

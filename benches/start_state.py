@@ -5,8 +5,8 @@
     python3 benches/start_state.py --all [-j N]                  every corner, range and count,
                                                                  written to benches/start_state.json
 
-Each run is the pce bench's own deck (benches/harvest.py) at one of the
-locked corners, started from the state in benches/start_state.json (or from
+Each run is the pce bench's own deck (benches/harvest.py) on the extracted
+array (make extract) at one of the locked corners, started from the state in benches/start_state.json (or from
 harvest.py's tables where it holds none) and run for T microseconds. The
 window of the last 200 RF cycles gives each running stage's output as a
 fraction of V_RF and its V_AUX (gr), clamp reference (gh), clamp gate (gc) and
@@ -21,6 +21,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import shutil
 import sys
 import tempfile
@@ -33,9 +34,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bayrex import measure  # noqa: E402
-from crossed import model_lines  # noqa: E402
 
 STATE = ROOT / "benches" / "start_state.json"
+EXTRACTED = ROOT / "build" / "layout" / "bayrex_array.sim.spice"
+ARRAY_FILES = ("bayrex_array", "bayrex_stage", "bayrex_park", "bayrex_wide")
 RUN_US = {"low": 5.0, "high": 2.0}
 STAGE_NODES = ("gr", "gh", "gc", "x")
 WIDE_NODES = ("gr", "gc", "x")
@@ -44,6 +46,28 @@ WIDE_NODES = ("gr", "gc", "x")
 def corners():
     limits = tomllib.loads((ROOT / "signoff" / "bayrex.limits.toml").read_text())
     return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def model_lines(process, rescap):
+    """The kit's section for the process, with the passive corner swapped in as signoff does."""
+    folder = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    text = (folder / "sky130.lib.spice").read_text().split("\n")
+    try:
+        start, stop = text.index(f".lib {process}"), text.index(f".endl {process}")
+    except ValueError:
+        raise RuntimeError(f"no section {process} in {folder / 'sky130.lib.spice'}") from None
+    lines = []
+    for line in text[start + 1:stop]:
+        if not line.strip() or line.startswith("*"):
+            continue
+        line = re.sub(r"^\.include\s+(\S+)", lambda match: f".include {folder / match[1]}", line)
+        if rescap != "typ":
+            line = (line.replace("res_nom", f"res_{rescap}").replace("cap_nom", f"cap_{rescap}")
+                    .replace("res_typical__cap_typical", f"res_{rescap}__cap_{rescap}"))
+        lines.append(line)
+    if not any(f"res_{rescap}" in line for line in lines) and rescap != "typ":
+        raise RuntimeError(f"section {process} names no passive corner to replace")
+    return lines
 
 
 def header(corner):
@@ -59,8 +83,10 @@ def run(corner_name, range_name, count, run_us):
     corner = corners()[corner_name]
     folder = pathlib.Path(tempfile.mkdtemp(prefix=f"start_{corner_name}_{range_name}{count}_"))
     (folder / "header.spice").write_text(header(corner))
-    (folder / "cells.spice").write_text(
-        "".join(path.read_text() + "\n" for path in sorted((ROOT / "cells").glob("bayrex_*.spice"))))
+    if not EXTRACTED.exists():
+        raise RuntimeError(f"{EXTRACTED} is missing; run make extract")
+    blocks = [path for path in sorted((ROOT / "cells").glob("bayrex_*.spice")) if path.stem not in ARRAY_FILES]
+    (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in [EXTRACTED, *blocks]))
     init = folder / "init"
     init.mkdir()
     (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
@@ -76,28 +102,30 @@ def run(corner_name, range_name, count, run_us):
     wide = range_name == "high"
     nodes = []
     for stage in range(1, count + 1):
-        nodes += [f"xarr.out{stage}"] + [f"xarr.xs{stage}.{node}" for node in STAGE_NODES]
+        nodes += [f"xarr.out{stage}"] + [f"xarr.{node}{stage}" for node in STAGE_NODES]
     if wide:
-        nodes += [f"xarr.xw1.{node}" for node in WIDE_NODES]
-    vectors = ["v(vrf)", "i(Vload)"] + [f"v({node})" for node in nodes]
+        nodes += [f"xarr.{node}w" for node in WIDE_NODES]
+    vectors = ["v(vrf)", "i(Vload)", "v(pin)", "i(Vpin)"] + [f"v({node})" for node in nodes]
     body = harvest.array_circuit(settings, count, vdd, v_start) + [
         ".control", "set num_threads=1", "set wr_singlescale", "save " + " ".join(vectors),
         f"tran {harvest.STEP_PS}p {run_us * 1e3:.1f}n 0 {harvest.STEP_PS}p",
         "wrdata state.txt " + " ".join(vectors), ".endc"]
     harvest.run_deck("state", "\n".join(body))
-    record = measure.read_wrdata(folder / "state.txt", ["vrf", "iload"] + nodes)
+    record = measure.read_wrdata(folder / "state.txt", ["vrf", "iload", "vpin", "ipin"] + nodes)
     t = record["t"]
     last = t > t[-1] - harvest.WINDOW_CYCLES / harvest.F_RF
     mean = {name: float(np.mean(record[name][last])) for name in ["vrf", "iload"] + nodes}
     vrf = mean["vrf"]
     state = dict(vrf=round(vrf, 4),
                  fractions=[round(mean[f"xarr.out{stage}"] / vrf, 4) for stage in range(1, count)],
-                 stages=[{node: round(mean[f"xarr.out{stage}"] - mean[f"xarr.xs{stage}.{node}"], 4)
+                 stages=[{node: round(mean[f"xarr.out{stage}"] - mean[f"xarr.{node}{stage}"], 4)
                           for node in STAGE_NODES} for stage in range(1, count + 1)])
     if wide:
-        state["wide"] = {node: round(mean["xarr.out1"] - mean[f"xarr.xw1.{node}"], 4) for node in WIDE_NODES}
+        state["wide"] = {node: round(mean["xarr.out1"] - mean[f"xarr.{node}w"], 4) for node in WIDE_NODES}
     available = measure.available_power_w(settings["dbm"])
     pce = 100 * vrf * mean["iload"] / available
+    state["pin"] = measure.parallel_rc(
+        measure.input_admittance(t, record["vpin"], record["ipin"], harvest.F_RF), harvest.F_RF)
     return state, pce, folder
 
 
@@ -115,17 +143,24 @@ def main(argv):
     parser.add_argument("count", nargs="?", type=int)
     parser.add_argument("--us", type=float)
     parser.add_argument("--all", action="store_true")
+    parser.add_argument("--corners", help="with --all, only these corners (comma-separated)")
     parser.add_argument("-j", type=int, default=1)
     args = parser.parse_args(argv[1:])
     if args.all:
         import harvest
-        tasks = [(corner, name, count) for corner in corners()
+        chosen = args.corners.split(",") if args.corners else list(corners())
+        unknown = sorted(set(chosen) - set(corners()))
+        if unknown:
+            parser.error(f"unknown corners: {', '.join(unknown)}")
+        tasks = [(corner, name, count) for corner in chosen
                  for name, settings in harvest.RANGES.items() for count in settings["counts"]]
         saved = json.loads(STATE.read_text()) if STATE.exists() else {}
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.j) as pool:
             for (corner, name, count), state, pce in pool.map(job, tasks):
                 saved.setdefault(corner, {}).setdefault(name, {})[str(count)] = state
-                print(f"{corner} {name} {count}: V_RF {state['vrf']:.4f} V, last window {pce:.3f}%", flush=True)
+                resistance, capacitance = state.pop("pin")
+                print(f"{corner} {name} {count}: V_RF {state['vrf']:.4f} V, last window {pce:.3f}%, "
+                      f"R_in {resistance / 1e3:.3f} kohm, C_in {capacitance * 1e12:.4f} pF", flush=True)
         saved["about"] = ("generated by benches/start_state.py --all: settled rectifier state, "
                           "offsets in volts below each stage's output")
         STATE.write_text(json.dumps(saved, indent=1, sort_keys=True) + "\n")
@@ -133,8 +168,9 @@ def main(argv):
     if args.corner not in corners() or args.range is None or args.count is None:
         parser.error("give CORNER RANGE COUNT, or --all")
     state, pce, folder = run(args.corner, args.range, args.count, args.us or RUN_US[args.range])
+    resistance, capacitance = state.pop("pin")
     print(json.dumps(state))
-    print(f"last window {pce:.3f}% ({folder})")
+    print(f"last window {pce:.3f}%, R_in {resistance / 1e3:.3f} kohm, C_in {capacitance * 1e12:.4f} pF ({folder})")
     return 0
 
 

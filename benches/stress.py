@@ -5,8 +5,8 @@
 """Command bench for signoff: python3 benches/stress.py
 
 High range, 0 dBm through the high-range match. The devices are read from
-$SIGNOFF_NETLIST below bayrex_analog, so a redesigned block is covered as
-it stands.
+$SIGNOFF_NETLIST and cells/bayrex_analog.spice below bayrex_analog, so a
+redesigned or drawn block is covered as it stands.
 """
 
 import collections
@@ -25,6 +25,7 @@ from bayrex import measure  # noqa: E402
 from bayrex.measure import MeasureError  # noqa: E402
 
 TOP = "bayrex_analog"
+TOP_FILE = ROOT / "cells" / "bayrex_analog.spice"
 INSTANCE = "xana"
 F_RF = 900e6
 
@@ -125,7 +126,7 @@ def environment():
 def run_deck(folder, header, netlist, name, lines, nets, stop_ns):
     deck = folder / f"{name}.sp"
     saves = " ".join(f"v({net})" for net in sorted(nets))
-    body = [f"stress {name}", f".include {header}", f".include {netlist}", *lines,
+    body = [f"stress {name}", f".include {header}", f".include {netlist}", f".include {TOP_FILE}", *lines,
             ".control", "set num_threads=1", "set filetype=binary", f"save {saves}",
             f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p", f"write {name}.raw", "rusage time", ".endc", ".end"]
     deck.write_text("\n".join(body) + "\n")
@@ -188,10 +189,10 @@ def stress_case(case, ports, devices, environment_values):
 def main():
     try:
         environment_values = environment()
-        text = pathlib.Path(environment_values[2]).read_text()
+        text = pathlib.Path(environment_values[2]).read_text() + "\n" + TOP_FILE.read_text()
         subcircuits = measure.read_subcircuits(text)
         if TOP not in subcircuits:
-            raise BenchError(f"{TOP} is not in {environment_values[2]}")
+            raise BenchError(f"{TOP} is not in {TOP_FILE}")
         ports = subcircuits[TOP][0]
         nets = [port_net(port, CASES[0]) for port in ports]
         devices, others = measure.rated_devices(text, TOP, INSTANCE, nets)
