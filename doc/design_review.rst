@@ -246,8 +246,9 @@ project's benches. Every finding below is open in this version.
        2.8 V; at count 3 with V_RF at 1.9 V the top stage's sink nfets see
        2.8 V from gate to source.
      - serious
-     - Open. Stage 1 is never parked, so its pull-ups and bootstrap switch
-       can go; the top stage's sinks need a raised source or a cascode.
+     - Fixed in part. Stage 1 has no park pull-ups or bootstrap switch
+       (DR-16). The top stage's sinks still need a raised source or a
+       cascode. The stress bench has not been run on this array.
      - stress bench; pending item device_stress
    * - RV-6
      - Low range, count 4: the parked wide slice's clamp gate peaks at
@@ -261,9 +262,10 @@ project's benches. Every finding below is open in this version.
        diffusion of its bootstrap switch injects into the substrate (5 uA
        at -0.7 V, 224 uA at -0.87 V at ss_cold, one-device check).
      - moderate
-     - Open. Removing the bootstrap switch from stage 1 (RV-5) removes the
-       diffusion.
-     - stress bench
+     - Fixed. Stage 1 has no bootstrap switch (DR-16), so no n+ diffusion
+       sits on its pump node. The parked stages' switches remain, on pump
+       nodes that stay above VSS while parked.
+     - LVS of the drawn array (stage 1's device list)
    * - RV-8
      - Low range, ff_hot: VDD feeds 1.6 uA into OUT1 through the parked wide
        slice's pull-ups and the leakage of its replica and lift mirror
@@ -274,3 +276,77 @@ project's benches. Every finding below is open in this version.
        search at ff_hot against 1.0 uA at tt. The parked slice's gates must
        not reach OUT1.
      - lock_low (ictl_ua at ff_hot); pce_low at ff_hot
+
+3. Review of the landed tree
+============================
+
+The landed tree was read as a design review after three landings of the
+rectifier work, with runs of the project's benches through ``signoff sim``
+on a clean clone. Its six findings come with the fixes below. The rows that
+DR-15 names stay pending until the whole specification is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 34 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-15
+     - Every running stage draws two 15 Mohm sinks from its output, and the
+       sink nfets stay on with or without RF. RF off, V_RF at 1.2 V,
+       ff_hot, count 1: 2735 nA. At -17 dBm, ss_cold, six stages do not
+       hold 1.0 V (about -14 nA extrapolated).
+     - serious
+     - None in this round. The rows stay pending with their attempts
+       (design failures, entry 35), and the next rectifier round keeps no
+       compensation current that flows without RF.
+     - leak, array_leak and sense at every corner
+   * - DR-16
+     - Stage 1 is never parked but carries park pull-ups and a bootstrap
+       switch, overstressed at 0 dBm and injecting into the substrate.
+     - serious
+     - The park devices are a block of their own (bayrex_park) that the
+       array adds to stages 2 to 6. Stage 1 ties its bootstrap plate to
+       its pump node and its sinks to VSS, and is drawn without them.
+     - LVS of the drawn array; pce_high, pce_low and sense
+   * - DR-17
+     - The crossed-corner runner wrote its own model header and held the
+       figures to the rows' bounds itself.
+     - serious
+     - The crossings are corners of a configuration outside signoff/ that
+       includes the project's, run through ``signoff sim`` by
+       ``make crossed``. The table copies signoff's verdicts, and the
+       runner's header, figure reading, judging and their tests are gone.
+     - make crossed (doc/crossed.rst)
+   * - DR-18
+     - The planted circuit fault aims at the sensitivity row, which is not
+       met at every corner, so it can never be caught.
+     - serious
+     - The fault stays, listed as a miss. A divider fault (the upper
+       section's length digits transposed) aims at divider_ratio_high, and
+       a layout fault (the well ties' via left off) at LVS of the drawn
+       array.
+     - signoff fault check
+   * - DR-19
+     - CI took 70 to 99 of its 120 minutes before the drawn array, the
+       model and the flow were added.
+     - serious
+     - The search settles for 64 clocks in place of 128 (2 us less in
+       every lock run and in search_time), and the drawn array is simulated
+       from its extraction with each sink's segments and each device's
+       fingers merged, which simulates as fast as the schematic where the
+       raw extraction was five times slower. Each bench's CPU time is in
+       the README.
+     - CI run time; README bench table
+   * - DR-20
+     - Both L-matches put the inductor from the pin to ground, where its
+       Q = 30 loss sits beside R_in (5.1 kohm against 5.6 kohm in the low
+       range), so 46% of the available power reached the low-range pin.
+     - serious
+     - Both matches take the series-inductor form, with the array's C_in
+       as the shunt element and a shunt capacitor added only in the high
+       range, sized from the R_in and C_in of the extracted array at tt.
+     - pce_low and pce_high (pin_pct) at every corner; vmax (limiter_peak)

@@ -585,3 +585,107 @@ also flags the limiter's 0.42/20 um pfet_01v8 (a negative channel-length
 modulation parameter in its bin), which the sign-off's decks do not check;
 that device is left as it is, since the limiter's rows are met at every
 corner and crossing.
+
+35. Rows still missed, with their recorded attempts
+===================================================
+
+The rows below are still missed on the replica-compensated array. Each is
+listed with the entries that record an attempt on it and the analysis of
+why it falls short. They stay in signoff/pending with their best figures
+until the whole specification is built, and the next rectifier round takes
+them up together, because they share one cause (DR-15 of the design
+review).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempts (entries)
+     - Why it falls short
+   * - sensitivity, sense_settled
+     - first cut (11), sign and windows (14), 680 um and 2720 um sinks
+       (28), strong and weak clamp mirror (32), 20 us run (33)
+     - Two 15 Mohm sinks from every running stage's output to VSS take a
+       large share of the roughly 1 uA that six stages deliver at -17 dBm,
+       and at ss_cold the chain falls below 1.0 V as its bias nodes settle
+       over tens of microseconds.
+   * - pce_low
+     - first cut (5, 6), stage attempts 1 to 5 (15, 16, 17, 24, 32)
+     - The shunt-inductor match passes 38% to 53% of the available power,
+       and the rectifier converts 10% to 22% of the pin power. Stage 1's
+       output sits near 0.2 V, so its sinks to VSS have no headroom and
+       its V_AUX cannot go below VSS, where the compensation needs it.
+   * - pce_high at ff_hot and ss_cold
+     - stage attempts 2 to 5 (16, 17, 24, 32)
+     - At ff_hot the replicas set V_AUX only 0.04 V below OUT1, so the
+       rectifier is barely compensated. At ss_cold one stage's output rings
+       with a period near 1 us and its windows never settle.
+   * - leakage
+     - first cut (7), RF presence detector (19), sink lengths (29), wide
+       slice sinks (32)
+     - With RF off the replicas still hold the pass gates one replica
+       threshold below OUT, and the sinks stay on because the pump node sits
+       near OUT. Stage 1's 24 um and 64 um pass devices conduct from V_RF
+       to VSS. No compensation that flows without RF can meet 100 nA.
+   * - lock_low, lock_low_mismatch, lock_low_timeouts, lock_low_informed
+     - first cut (10), divider ratios 0.9 and then 0.98 (27), tap gates and
+       start state (32)
+     - At 32 MHz, 64 clocks hold only about 0.2 V of recharge. Four stages
+       settle near 0.72 V at tt, so from the bottom of the 0.41 V to
+       0.61 V window the recharge slows near its top and every trial times
+       out. The window cannot move lower with a divider, so the row needs a
+       higher settled V_RF, which is the shortfall of pce_low.
+   * - novdd_backfeed
+     - first cut (12); the selector changes of entry 8 moved it from
+       3.2 uA to 8.8 uA down to 1.13 uA to 1.45 uA
+     - RF power reaches the unpowered VDD pin through the VMAX selector and
+       the VDD-domain discharge buffers. Only one attempt aimed at this row
+       itself, so three attempts are not yet recorded.
+   * - clkstop_current, clkstop_settled, vmax_tracking
+     - low-threshold selectors of 8 um, standard-threshold selectors, and
+       4 um low-threshold selectors with high-threshold pull-ups and long
+       level shifters (8)
+     - A cross-coupled selector trades one against the other. Low
+       thresholds let VDD leak into V_RF once the search blocks are off,
+       and high thresholds leave VMAX fed only by subthreshold current
+       when VDD and V_RF are equal. The fix left is a selector driven by a
+       small always-on comparator of VDD and V_RF.
+
+36. The raw extraction simulated five times slower (fixed)
+==========================================================
+
+Magic's extraction of the drawn array gives each 2720 um sink as 16
+res_xhigh_po segments and each wide device as its 8 um fingers (194
+resistor segments and 154 transistors, against 13 and 95 in the
+schematic). A 100 ns run of the high-range PCE deck at tt (three stages,
+single ngspice runs outside the sign-off) took 143 s of CPU with it,
+against 28 s with the schematic. Cause: each res_xhigh_po instance is a
+behavioural resistor evaluated at every time step. Fix: make extract joins
+each sink's segments into one resistor and merges parallel fingers into one
+instance with m (layout/merge_extracted.py), which ran the same deck in
+26 s. Joining the segments alone took it to 43 s, and the fingers made up
+the rest. The merged netlist's output power over that run was within 1.3%
+of the raw extraction's, and signoff checks that it matches the schematic.
+
+37. Extracted input capacitance and a sink coupled into the clamp reference (open)
+==================================================================================
+
+With the series matches sized on the schematic's R_in and C_in, the first
+extraction of the drawn array collapsed in the low range (six stages at
+-15 dBm, tt: 0.05% after 5 us, C_in 0.82 pF against 0.52 pF). Copies of the
+extracted netlist with groups of capacitors removed (high range, three
+stages, 100 ns at tt) showed where the capacitance sits: the pump nodes'
+wiring, 76 fF to VSS and 84 fF to the stage outputs over the six stages and
+32 fF on the wide slice, adds 0.19 pF to C_in, the gate nodes 0.09 pF and
+the RF spine's 147 fF to VSS 0.14 pF, against 0.38 pF with no parasitics.
+The capacitance from RF to the pump nodes (57 fF on each 25 um coupling
+MIM, the top plate's strap over the bottom plate) sits in parallel with the
+coupling capacitors and moved nothing.
+
+Each sink's switched end (NH, the drain of the sink nfet, which the pump
+node switches at RF) ran on the trunk beside the clamp reference GH and
+coupled 12 fF into it, against the 32 fF MIM that holds GH to OUT. Fix
+taken: the switched ends' trunks sit beside the pump node's, which cut
+that coupling to 3 fF. The joints inside each sink, whose mutual
+capacitance the merged netlist first put across the sink's ends, are now
+left out of it, because the sink's own RC keeps them quiet at RF.

@@ -54,7 +54,12 @@ purpose: a parked pump node still swings with RF, and a strong pull-up
 against its coupling turns the coupling current into loss (about 12 uW
 per parked stage at -15 dBm with 1 um pull-ups).
 
-The bootstrap MIM of a narrow stage is joined to X through a transmission
+The park devices of stages 2 to 6 are a block of their own (bayrex_park),
+which the array adds beside each of those stages. Stage 1 is never parked,
+so it has none: its bootstrap MIM is tied to its pump node, its sinks end on
+VSS, and no pull-up or switch sits on a node that swings below VSS at 0 dBm.
+
+The bootstrap MIM of a parkable stage is joined to X through a transmission
 gate (nfet and pfet_01v8_lvt of 2 um) that opens when the stage is parked.
 At 0 dBm a parked pump node swings about 2.5 V peak to peak; with CB still
 coupled, the clamp gate followed it, the parked clamp conducted, and the
@@ -115,20 +120,27 @@ Stages 2 and 3 have no wide slice. Each parked wide slice adds about
 3 run on narrow slices and convert less. The ports PW2, PW3 and their
 complements are kept and have no load.
 
-The tap gates are unchanged in kind: T1 to T3 pass 0.3 mA through a 40 um
-pfet with a narrow, long nfet beside it, and T4 to T6 are small.
+T1 to T3 are each a 40/0.15 um nfet_01v8 beside an 80/0.35 um
+pfet_01v8_lvt, and T4 to T6 a 4/0.15 um nfet beside a 4/0.35 um
+pfet_01v8_lvt (design failures, entry 32).
 
 4. Match
 ========
 
-Each range's L-match is set from the R_in and C_in that the pce bench
-prints at tt for the range's best count, with an inductor Q of 30:
+Each range's L-match puts its Q = 30 inductor in series from the 50 ohm
+source and uses the array's C_in as the shunt element. The inductor's loss
+is then its series resistance, where an inductor from the pin to ground sat
+beside R_in as a parallel loss of Q X_L. With the pin's series equivalent
+R_s = R_in / (1 + (w R_in C_in)^2), a shunt capacitor is added only where
+R_s is still above 50 ohm, until the shunt susceptance B gives
 
-    B_L = w C_in + sqrt(G/50 - G^2),  G = 1/R_in + 1/(Q w L)
+    B = sqrt(G/(50 - r) - G^2),  G = 1/R_in,  X_L = B / (G^2 + B^2),  r = X_L / 30
 
-    X_C = sqrt(G/50 - G^2) / (G/50)
-
-The share of the available power that reaches the pin is (1/R_in)/G.
+Where R_s is already below 50 ohm, the inductor only resonates C_in
+(X_L = w R_in^2 C_in / (1 + (w R_in C_in)^2)) and the source sees
+R_s + r. The values are set from the R_in and C_in that the extracted array
+shows at tt for the range's best count, and the benches' rf_low.inc and
+rf_high.inc give them.
 
 5. Window
 =========
@@ -139,3 +151,35 @@ range (k = 0.9). The low range's best count settles near 0.8 V, and V_RF
 recharges through the window with a time constant of about 2.4 us (22 pF
 against 200 kohm in parallel with the rectifier's output resistance), so a
 window at k = 0.9 (up to 0.67 V) took more than 64 clocks.
+
+6. Layout
+=========
+
+The array is drawn by layout/bayrex_array.py, which has Magic's device
+generators draw each distinct device of the kit and places and wires them
+with klayout.db (``make layout``). The wide slice and stages 1 to 6 stand
+in a row of seven columns, each slice in one orientation. The RF spine, a
+6 um metal3 strap, runs along the bottom edge, and each coupling MIM's
+bottom plate is part of it, with nothing drawn under the plates. The tap
+gates sit at the top of their stage's column under the VSS, VMAX, V_RF and
+stage-output buses, and every port is a labelled pin on metal in the top
+cell. Each 2720 um sink is 16 straight res_xhigh_po segments of 170 um in
+series (the wide slice's 340 um, two), and every MOS device has its own
+guard ring tied to its body net. The core is 510.7 um by 298.6 um.
+
+.. image:: bayrex_array.png
+   :width: 100%
+
+Magic extracts the layout with capacitance only (``signoff extract``), and
+``make extract`` then writes the netlist that the benches simulate
+(layout/merge_extracted.py). It joins each sink's segments into one
+resistor of their summed length, splitting the capacitance of each joint
+equally between the sink's two ends, and merges the parallel fingers of
+each wide device into one instance with m, so that the kit's mismatch is
+drawn once for the whole device. Each res_xhigh_po instance is evaluated at
+every time step, and the raw extraction (194 resistor segments, 154
+transistor fingers) ran 100 ns of the high-range PCE deck at tt in 143 s
+of CPU, against 28 s for the schematic and 26 s for the merged netlist
+(single ngspice runs outside the sign-off). The merged netlist's output
+power over that run was within 1.3% of the raw extraction's. signoff
+checks that the merged netlist matches the schematic.

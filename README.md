@@ -125,8 +125,9 @@ run at the crossings.
 The project needs these tools on the PATH: `signoff` (the sign-off tool;
 only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`), ngspice 45 with
-XSPICE d_cosim, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and the
-sky130A kit under `$PDK_ROOT`.
+XSPICE d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout, Python 3.11
+with NumPy, pytest and the klayout module, and the sky130A kit under
+`$PDK_ROOT`.
 
 On a fresh machine, the main job (the whole circuit with its logic searching
 and locking in the low range at the typical corner, printing the locked code
@@ -134,12 +135,24 @@ and the PCE ratio) is run with
 
     make main
 
-and the tests (unit tests, then the whole sign-off run, then the pending
-list) with
+and the tests (unit tests, then `signoff run` on every configuration in
+`signoff/`, then the pending list) with
 
     make check
 
 `.ci/run` installs what is missing and runs `make check` in a clean tree.
+Both targets draw the array (`make layout`, build/layout/bayrex_array.gds)
+and write its simulated netlist (`make extract`) first. The sign-off has
+two configurations. `signoff/bayrex_array.toml` (kind analog) holds the
+drawn array to DRC in the kit's KLayout deck and Magic's full rules, to LVS
+by Netgen, and to its one row, array_leakage, on the extracted array alone.
+`signoff/bayrex.toml` (kind models) holds every locked row, with the array
+simulated from its extraction and every other block from its schematic.
+
+The crossed corners are run outside CI with `make crossed`, which runs the
+short benches through `signoff sim` at the corners of `benches/crossed.toml`
+and writes the table `doc/crossed.rst` from signoff's verdicts. The start
+state of the PCE and lock benches is written by `make start-state`.
 
 ## 4. Bench run times
 
@@ -191,8 +204,9 @@ The repository is laid out as follows.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `rtl/` | search logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `crossed.py` (crossed-corner runs) |
+| `layout/` | `bayrex_array.py`, the array's layout script; `merge_extracted.py`, the simulated netlist from the extraction; `plot.py`, the layout picture |
+| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `start_state.py` (settled start state), `crossed.py` and `crossed.toml` (crossed corners) |
 | `bayrex/` | `measure.py`, the PCE, input-impedance, charge-time, settling and terminal-stress extraction |
-| `tests/` | unit tests and the inputs they write (`tests/cases/`) |
-| `signoff/` | `bayrex.toml`, the locked `bayrex.limits.toml`, `pending` |
-| `doc/` | rectifier array design, design review table, design failures, crossed-corner table |
+| `tests/` | unit tests and the inputs they write (`tests/cases/`, with the planted faults) |
+| `signoff/` | `bayrex.toml` and `bayrex_array.toml`, the locked limits files, `pending` |
+| `doc/` | rectifier array design and layout, design review table, design failures, crossed-corner table |
