@@ -689,3 +689,17 @@ taken: the switched ends' trunks sit beside the pump node's, which cut
 that coupling to 3 fF. The joints inside each sink, whose mutual
 capacitance the merged netlist first put across the sink's ends, are now
 left out of it, because the sink's own RC keeps them quiet at RF.
+
+With the matches sized again on the extracted array (rf_low.inc and
+rf_high.inc), the start-state runs at tt (5 us low, 2 us high, last 200 RF
+cycles) read 3.4% at four stages in the low range (V_RF 0.46 V, R_in
+4.7 kohm, C_in 0.754 pF) and 29.5% at one stage in the high range (R_in
+1.26 kohm, C_in 0.621 pF). The schematic, with its estimated loads and the
+match sized on it (59.5 nH), read 12.6% (V_RF 0.89 V) and 28.6% in the same
+runs. At C_in 0.754 pF the low-range pin's series equivalent is 11.5 ohm,
+so the match passes about 48% of the available power against 60%, and the
+pin swings 0.38 V against 0.47 V, where a threshold-limited chain of four
+stages converts 7% of the pin power against 21%. State: open. The low
+range needs about 0.25 pF less on RF: shorter pump-node trunks kept off the
+stage-output and VSS trunks, the wide slice's pump node (33 fF to VSS, and
+parked in the low range) moved next to the spine, and a narrower spine.
