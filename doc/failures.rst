@@ -703,3 +703,31 @@ stages converts 7% of the pin power against 21%. State: open. The low
 range needs about 0.25 pF less on RF: shorter pump-node trunks kept off the
 stage-output and VSS trunks, the wide slice's pump node (33 fF to VSS, and
 parked in the low range) moved next to the spine, and a narrower spine.
+
+38. Start-state run stopped at ff_hot (open)
+============================================
+
+The generator now writes the state file after each run, so that a stopped
+run keeps what it finished. Its first such run on the extracted array
+stopped at ff_hot with a JSON error: a run still going read the file while
+the generator was writing it. The tt and ss_cold states and six stages at
+ff_hot were kept, and the rest of ff_hot holds the previous array's state.
+Fix: the file is written beside and then moved into place, so a reader sees
+the old file or the new one. The ff_hot state is to be generated again.
+
+39. Whole-circuit runs stopped at the first trial (fixed, not yet run through CI)
+=================================================================================
+
+In the CI run of commit b54fdae, five of the sixteen lock runs (lock_low at
+tt, ff_hot and in mismatch samples 1 and 5, and lock_high at ff_hot)
+stopped at 2.346 us with 'timestep too small' at the branch of a d_cosim
+output bridge, where the first trial applies its count and discharge. That
+is the failure of entry 9, which the bridge resistors and Gear integration
+had cured on the schematic; it came back with the drawn array's extraction
+and the 64-clock settle, which moved the first trial from 4.3 us to 2.3 us.
+Runs of the same decks to 2.6 us outside the sign-off stopped at the same
+time as they stand and with 2 ns bridge edges, and lock_low at tt went
+through with ngspice's rshunt at 1 Tohm (1 pA at 1 V on every node). Fix: the lock
+deck sets rshunt=1e12. The whole lock bench with it was run by
+`signoff sim` at lock_low tt and lock_high ff_hot (README, section 2), and
+not yet through a whole CI run.

@@ -35,90 +35,111 @@ whichever supply is up.
 
 The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
-schematic of the replica-compensated array described in `doc/rectifier.rst`
-(no layout is drawn yet), from the CI rehearsal of this version: `.ci/run`
-on a clean clone of commit 041438f with an empty HOME and CI=true, on
-2026-12-20 from 22:56 to 00:09 UTC on eight cores (about 73 minutes), which
-ended with SIGNOFF OPEN: 21 of 41 spec items passed, and every failure is
-in the pending list. Figures from other runs are named.
+extracted array (the drawn core, simulated from Magic's extraction with its
+sinks joined and fingers merged) and the schematics of the other blocks,
+unless it says otherwise. The figures come from three sources, named in
+each row:
 
-| Row | Limit | Figure (worst corner; tt) | State |
-|---|---|---|---|
-| sensitivity | at least 10 nA | not measured at ss_cold (windows +892, +664, +456 nA, falling; a 20 us run of the same deck outside the sign-off fell to -9.8 nA and extrapolates to about -14 nA); 724 nA settled estimate at tt, 1811 nA at ff_hot | pending |
-| pce_low | at least 12% | 3.84% (ss_cold); 8.06% at tt, 11.37% at ff_hot (four stages at every corner, settled) | pending |
-| pce_high | at least 25% | 19.94% (ff_hot, one stage); 25.81% at tt; not measured at ss_cold, where one stage's windows ring (27.0%, 25.9%, 25.0%) | pending |
-| leakage | at most 100 nA, ff_hot | 2735 nA (count 1) | pending |
-| lock_low | ratio at least 0.90 | 0.710 (ss_cold) and 0.858 at tt, where every trial timed out and six stages locked; 1.0 at ff_hot (four stages crossed) | pending |
-| lock_high | ratio at least 0.90 | 1.0 at every corner: one stage crossed its own trial (59 to 101 half clocks of 128) | met |
-| lock_low_mismatch | ratio at least 0.90, 5 samples | 0.852 to 0.874, every trial timed out in all five | pending |
-| lock_high_mismatch | ratio at least 0.90, 5 samples | 1.0 in all five | met |
-| search_time | at most 20 us, tt | 14.1 us | met |
-| control_current | at most 1.5 uA, tt | 1.24 uA (3.7 uA at ff_hot, where the row does not apply; RV-8) | met |
-| bias_startup | at most 2 us | 0.80 us (ss_cold) | met |
-| limiter_peak | at most 1.98 V | 1.846 V (ss_cold); 1.814 V | met |
-| model_agreement | at most 3 pp | model not built | pending |
-| logic_bench, logic_reset | 0 | benches not built | pending |
-| flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
-| pce_high_stretch (stretch) | at least 35%, tt | 25.81% | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | +11.4 nA at -20 dBm | met |
+- CI: `.ci/run` on a clean clone of commit b54fdae with an empty HOME and
+  CI=true, on 2026-12-21 from 06:41 UTC. It passed the unit tests and ended
+  SIGNOFF OPEN on `signoff/bayrex_array.toml` (DRC, LVS and the layout
+  fault passed, array_leakage open). It was stopped at 07:24, 43 minutes
+  in, after five of the sixteen whole-circuit lock runs had stopped at the
+  first trial with a collapsed time step, so it did not reach a verdict on
+  `signoff/bayrex.toml`. The lock deck now sets `rshunt` (design failures,
+  entry 39).
+- sim: `signoff sim` runs of one bench at one corner on this machine,
+  on the same tree.
+- earlier: the CI rehearsal of commit 041438f, on the schematic of the
+  array before it was drawn and before the series matches.
 
-The project's own rows, from the design review and the block budgets, are
-given next.
+| Row | Limit | Figure (worst corner; tt) | Source | State |
+|---|---|---|---|---|
+| sensitivity | at least 10 nA | -121 nA extrapolated at ss_cold (windows +26, -12, -40 nA) and -79 nA at tt (+332, +77, -20 nA), both still falling; 902 nA at ff_hot | CI | pending |
+| pce_low | at least 12% | not measured at tt and ss_cold, where four stages' windows read 3.48%, 3.45%, 3.44% (tt) and 0.62%, 0.61%, 0.60% (ss_cold); 7.73% at ff_hot | CI | pending |
+| pce_high | at least 25% | 21.13% (ff_hot, one stage); 29.48% at tt, 25.92% at ss_cold | CI | pending |
+| leakage | at most 100 nA, ff_hot | 2770 nA (count 1) | CI | pending |
+| array_leakage | at most 100 nA, ff_hot | 3055 nA (count 1), array alone | CI | pending |
+| lock_low | ratio at least 0.90 | not run to the end on this version; earlier 0.710 (ss_cold) on the schematic | earlier | pending |
+| lock_high | ratio at least 0.90 | ss_cold: one stage locked on its own trial (54 half clocks of 128, LOCK at 10.5 us), ratio not read; earlier 1.0 at every corner | sim, earlier | met earlier |
+| lock_low_mismatch | ratio at least 0.90, 5 samples | not run to the end on this version; earlier 0.852 to 0.874 | earlier | pending |
+| lock_high_mismatch | ratio at least 0.90, 5 samples | not run to the end on this version; earlier 1.0 in all five | earlier | met earlier |
+| search_time | at most 20 us, tt | not read on this version; the settle time is 2 us shorter than for the earlier 14.1 us | earlier | met earlier |
+| control_current | at most 1.5 uA, tt | 1.06 uA at ss_cold in the high range; earlier 1.24 uA at tt | sim, earlier | met earlier |
+| bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | earlier | met |
+| limiter_peak | at most 1.98 V | 1.730 V (ss_cold); 1.729 V at tt, 1.703 V at ff_hot | sim | met |
+| model_agreement | at most 3 pp | model not built | | pending |
+| logic_bench, logic_reset | 0 | benches not built | | pending |
+| flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | | pending |
+| pce_high_stretch (stretch) | at least 35%, tt | 29.48% | CI | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | not read on this version; earlier +11.4 nA | earlier | not known |
 
-| Row | Limit | Figure (worst corner) | State |
-|---|---|---|---|
-| lock_low_timeouts, lock_high_timeouts | at most 2 trials | low 3 (tt and ss_cold); high 2 | low pending, high met |
-| lock_low_informed, lock_high_informed | locked count's trial crossed | low timed out at tt and ss_cold; high crossed | low pending, high met |
-| sense_settled | gap at most 0.5 nA | 63 nA (tt), 32 nA (ff_hot), none at ss_cold | pending |
-| pce_low_settled | gap at most 0.2 points | 0.143 (ff_hot) | met |
-| pce_high_settled | gap at most 0.2 points | 0.052 (tt), 0.011 (ff_hot), none at ss_cold | pending |
-| device stress (no row yet) | at most 1.95 V | not run on this array; 2.95 V on the first cut | pending part |
-| novdd_backfeed | at most 1 uA into VDD | 1.45 uA (ff_hot); 1.13 uA | pending |
-| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V (ss_cold), 42 uV, 1.1 uV (ff_hot) | met |
-| clkstop_current | at most 50 nA | 1208 nA (ff_hot, read at 10 us) | pending |
-| clkstop_settled | drift within 1 nA | 1.87 nA (ff_hot) | pending |
-| vmax_tracking | at most 100 mV | 217 mV (ss_cold) | pending |
-| comparator_delay, comparator_match | 300 ns, 50 ns | 259 ns, 33 ns (ss_cold) | met |
-| divider_ratio_low, divider_ratio_high | 0.98, 0.9 within 0.005 | 0.98002 to 0.98006, 0.90017 to 0.90018 | met |
-| limiter_clamp_low, limiter_clamp_high | 1.6 V to 1.95 V | 1.671 V (ff_hot), 1.939 V (ss_cold) | met |
-| limiter_idle, limiter_leak | 50 nA at 1.5 V, 5 nA at 1.2 V | 23.0 nA, 2.05 nA (ff_hot) | met |
-| limiter_stable_low | at most 10 mV | 1.13 mV (ff_hot) | met |
+The project's own rows are given next.
 
-The planted fault (stage 4's park lines swapped) is not caught, because the
-sensitivity row it is meant to move is not met at every corner without it.
+| Row | Limit | Figure (worst corner) | Source | State |
+|---|---|---|---|---|
+| lock_low_timeouts, lock_high_timeouts | at most 2 trials | high 2 at ss_cold; low not read | sim | low pending, high met earlier |
+| lock_low_informed, lock_high_informed | locked count's trial crossed | high crossed at ss_cold; low not read | sim | low pending, high met earlier |
+| sense_settled | gap at most 0.5 nA | 81 nA (ss_cold), 59 nA (tt), 14 nA (ff_hot) | CI | pending |
+| pce_low_settled | gap at most 0.2 points | 0.45 (ff_hot); none at tt and ss_cold | CI | pending |
+| pce_high_settled | gap at most 0.2 points | 0.44 (ss_cold), 0.013 (ff_hot), 0.003 (tt) | CI | pending |
+| device stress (no row yet) | at most 1.95 V | not run on this array | | pending part |
+| novdd_backfeed | at most 1 uA into VDD | earlier 1.45 uA (ff_hot) | earlier | pending |
+| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.8 V, 0.6 uV, 1.0 uV at tt (schematic array, 64-clock settle) | sim | met earlier at every corner |
+| clkstop_current | at most 50 nA | earlier 1208 nA (ff_hot); 28.8 nA at tt | earlier, sim | pending |
+| clkstop_settled | drift within 1 nA | earlier 1.87 nA (ff_hot); 0.07 nA at tt | earlier, sim | pending |
+| vmax_tracking | at most 100 mV | earlier 217 mV (ss_cold); 13.6 mV at tt | earlier, sim | pending |
+| comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks; earlier figures met at every corner, and at the crossings but for three | earlier | met |
 
-In the high range one stage with its wide slice now converts 25.8% at tt,
-and the search locks it on its own trial at every corner and in every
-mismatch sample. Four things remain open. First, the high range misses 25%
-at ff_hot (19.9%), where the replicas set V_AUX only 0.04 V below OUT1, and
-at ss_cold one stage's output rings with a period near 1 us, so its windows
-do not settle. Second, the low range converts 3.8% to 11.4%: the match
-passes 38% to 53% of the available power, and stage 1, whose output sits
-near 0.2 V, has no headroom for its bias sinks. Its settled V_RF, 0.72 V at
-tt, is too low for the trials to cross the 0.41 V to 0.61 V window within
-64 clocks, so the low range locks blind. Third, at ss_cold the array does
-not hold 1.0 V at -17 dBm once its bias settles. Fourth, with RF off the
-compensated pass devices conduct, so the leakage row needs the RF presence
-detector. The stage attempts and these faults are in `doc/failures.rst`
-(entries 24 to 34), the design of the array in `doc/rectifier.rst`, and the
-review findings in `doc/design_review.rst`.
+The match changes took the share of the available power that reaches the
+pin (pin_pct) in the high range from 77.3% (shunt inductor, schematic, tt)
+to 84.5% (series inductor, extracted, tt), and in the low range from 45.7%
+(shunt inductor, schematic, tt, sim) to 57.1% at ff_hot; at tt the low-range
+bench did not settle, and the start-state run's R_in of 4.70 kohm and C_in
+of 0.754 pF give about 48%.
+
+Three faults are planted. The layout fault (the well ties' via left off in
+the layout script) is caught by LVS of the drawn array, and the divider
+fault (the upper section's length digits transposed) by
+divider_ratio_high. The fault of stage 4's park lines is not caught: the
+sensitivity row it aims at is not met at every corner without it, and the
+array is now simulated from its extraction, which a patch to its schematic
+does not reach.
+
+The array is drawn (`doc/rectifier.rst`, section 6) and every row is
+judged on its extraction. In the high range one stage with its wide slice
+converts 29.5% at tt and 25.9% at ss_cold, against 25.8% on the schematic
+before the series match, but 21.1% at ff_hot, where the replicas set V_AUX
+only 0.04 V below OUT1 (design failures, entry 32). The low range lost most
+of its conversion when drawn: the extracted array shows 0.75 pF on RF at
+-15 dBm against 0.52 pF on the schematic, mostly on the pump-node trunks,
+so the match passes less power and the pin swings less (entry 37). Four
+stages convert 3.4% at tt and 7.7% at ff_hot, six stages deliver less than
+nothing into 1.0 V at -17 dBm at tt and ss_cold, and the low range locks
+blind. With RF off the compensated pass devices still conduct (entry 29).
+The rows missed and their attempts are listed in entry 35, and the review
+findings in `doc/design_review.rst`.
 
 The PCE benches load V_RF with the range's resistor and a small capacitor
 (2 pF low, 20 pF high) so that V_RF settles within the run, start the stage
 nodes from the settled state in `benches/start_state.json`, and read three
 windows of 200 RF cycles after 700 ns (design failures, entries 25 and 32).
 The lock benches read one window ending at 900 ns for each count. The start
-state is generated by `make start-state` (benches/start_state.py, long runs
-of the PCE deck at each locked corner, about 23 minutes on seven cores); it must
-be made again when a cell of the rectifier changes, and a bench whose
-windows then fail to settle shows that it was not.
+state is written by `make start-state` (benches/start_state.py, long runs
+of the PCE deck on the extracted array at each locked corner); it must be
+made again when a cell of the rectifier or a match changes, and a bench
+whose windows then fail to settle shows that it was not. In this version
+the tt and ss_cold states come from runs of 3 us (low range) and 1.5 us
+(high range), and ff_hot holds the previous array's state except for six
+stages, because the generator's run stopped at ff_hot (design failures,
+entry 38).
 
-The short benches (comp, bias_start, divider, limit) were
-also run at crossings of process, supply, temperature and resistor corner,
-in the generated table `doc/crossed.rst`, before the divider ratios
-changed. Three rows are missed there and stand in `signoff/pending` under
-the keys `crossed_*`. The leak, sense and vmax_track benches were not
-run at the crossings.
+The short benches (comp, bias_start, divider, limit, vmax_track) and the
+array's leak bench were run once at nine crossings of process, supply,
+temperature and passive corner through `signoff sim` (`make crossed`, the
+generated table `doc/crossed.rst`), on the schematic of the array before it
+was drawn. The misses there stand in `signoff/pending` under the keys
+`crossed_*`.
 
 ## 3. Using it
 
@@ -156,39 +177,40 @@ state of the PCE and lock benches is written by `make start-state`.
 
 ## 4. Bench run times
 
-Each bench's run time at one corner, measured on the schematic with
-`signoff sim` on this machine with one ngspice thread per run, is given
-below. Rows marked first cut were measured on the previous array and have
-not been timed again; the runs of this version shared the cores with up to
-fifteen others, so their times are upper bounds.
+Each bench's run time at one corner is given below, with one ngspice thread
+per run. The pce, sense and leak times are the wall times of their run
+folders in the CI run of commit b54fdae on the extracted array, with eight
+runs sharing eight cores. The lock times are from `signoff sim` runs on this
+machine while it was loaded with up to ten runs, so they are upper bounds.
+Rows marked earlier were measured on the schematic of the array before it
+was drawn and have not been timed again.
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| sense, sense_m20 | tt | about 12 min at 5.1 us and 40 ps, sharing the cores |
-| stress | tt | about 44 min (seven cases, first cut) |
-| pce_low | tt | about 8 min for three counts (three windows after 700 ns each), in the CI rehearsal of this version |
-| pce_high | tt | about 8 min, in the CI rehearsal of this version |
-| leak | ff_hot | about 2 min (six counts) |
-| lock_low | tt | about 26 min to LOCK at 14 us, then three 900 ns PCE runs, in the CI rehearsal of this version |
-| lock_high | tt | about 28 min to LOCK at 14 us, then three 900 ns PCE runs, in the CI rehearsal of this version |
-| bias_start | tt | 7 s (first cut) |
-| vmax | tt | 405 s (first cut) |
-| novdd | tt | 272 s (first cut) |
-| clkstop | tt | 59 s (10 us, first cut) |
-| vmax_track | tt | 15 s (first cut) |
-| comp | tt | 13 s (first cut) |
-| divider | tt | 21 s (first cut) |
+| sense, sense_m20 | tt, ss_cold, ff_hot | 13.1 min, 13.8 min, 14.0 min (5.1 us at 40 ps) |
+| pce_low | tt, ss_cold, ff_hot | 15.6 min, 15.4 min, 16.3 min (three counts) |
+| pce_high | tt, ss_cold, ff_hot | 16.5 min, 16.4 min, 19.6 min (three counts) |
+| leak | ff_hot | 1.0 min (six counts) |
+| array_leak | ff_hot | under 1 min (six operating points) |
+| DRC, LVS and extraction of the array | | 46 s, 55 s, 55 s (signoff's own times) |
+| lock_high | ss_cold | about 45 min to LOCK at 10.5 us on a loaded machine, then three 900 ns PCE runs |
+| lock_low, lock_high | tt (earlier) | about 26 min and 28 min to LOCK at 14 us, then three 900 ns PCE runs |
+| vmax | tt, ss_cold, ff_hot | about 17 min each on a loaded machine (405 s earlier at tt) |
+| bias_start | tt | 7 s (earlier) |
+| novdd | tt | 272 s (earlier) |
+| clkstop | tt | 59 s (10 us, earlier) |
+| vmax_track | tt | 15 s (earlier) |
+| comp | tt | 13 s (earlier) |
+| divider | tt | 21 s (earlier) |
 
-The whole circuit (the logic through d_cosim) ran at
-about 110 s of CPU per simulated microsecond with a 40 ps step on the first cut. Every lock
-run lasts until every trial has crossed or timed out, so a whole `signoff run` with its
-16 lock runs (three corners and five mismatch samples for each range) took
-99 minutes on eight cores in CI for the first cut, about 83 minutes for the
-previous state of this array and about 73 minutes in the rehearsal of this
-one (spec check 4048 s, fault check 353 s), far over the 30-minute aim and
-within the 120-minute limit on eight cores. On two cores it would not
-finish within 120 minutes. The start state (`make start-state`) is not part
-of CI; it took about 23 minutes on seven cores.
+The whole circuit (the logic through d_cosim) runs at about 110 s of CPU
+per simulated microsecond with a 40 ps step, and the 64-clock settle takes
+2 us off every lock run. By these times a whole `signoff run` of
+`signoff/bayrex.toml` costs about 640 CPU-minutes, of which the sixteen
+lock runs are about 400, so it needs about 80 minutes on eight cores and
+would not finish within 120 minutes on two. The earlier CI runs took 99, 83
+and 73 minutes on eight cores. The drawn array's configuration adds about
+four minutes. The start state (`make start-state`) is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
 ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs use
