@@ -704,8 +704,8 @@ range needs about 0.25 pF less on RF: shorter pump-node trunks kept off the
 stage-output and VSS trunks, the wide slice's pump node (33 fF to VSS, and
 parked in the low range) moved next to the spine, and a narrower spine.
 
-38. Start-state run stopped at ff_hot (open)
-============================================
+38. Start-state run stopped at ff_hot (fixed)
+==============================================
 
 The generator now writes the state file after each run, so that a stopped
 run keeps what it finished. Its first such run on the extracted array
@@ -713,7 +713,7 @@ stopped at ff_hot with a JSON error: a run still going read the file while
 the generator was writing it. The tt and ss_cold states and six stages at
 ff_hot were kept, and the rest of ff_hot holds the previous array's state.
 Fix: the file is written beside and then moved into place, so a reader sees
-the old file or the new one. The ff_hot state is to be generated again.
+the old file or the new one. A second run then wrote the ff_hot state.
 
 39. Whole-circuit runs stopped at the first trial (fixed, not yet run through CI)
 =================================================================================

@@ -129,10 +129,10 @@ state is written by `make start-state` (benches/start_state.py, long runs
 of the PCE deck on the extracted array at each locked corner); it must be
 made again when a cell of the rectifier or a match changes, and a bench
 whose windows then fail to settle shows that it was not. In this version
-the tt and ss_cold states come from runs of 3 us (low range) and 1.5 us
-(high range), and ff_hot holds the previous array's state except for six
-stages, because the generator's run stopped at ff_hot (design failures,
-entry 38).
+the states come from runs of 3 us (low range) and 1.5 us (high range),
+made at tt and ss_cold in one run and at ff_hot in a second (design
+failures, entry 38). The CI figures of section 2 came before the second,
+when ff_hot held the previous array's state except for six stages.
 
 The short benches (comp, bias_start, divider, limit, vmax_track) and the
 array's leak bench were run once at nine crossings of process, supply,
