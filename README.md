@@ -85,9 +85,9 @@ The project's own rows are given next.
 | pce_high_settled | gap at most 0.2 points | 0.44 (ss_cold), 0.013 (ff_hot), 0.003 (tt) | CI | pending |
 | device stress (no row yet) | at most 1.95 V | not run on this array | | pending part |
 | novdd_backfeed | at most 1 uA into VDD | earlier 1.45 uA (ff_hot) | earlier | pending |
-| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.8 V, 0.6 uV, 1.0 uV at tt (schematic array, 64-clock settle) | sim | met earlier at every corner |
-| clkstop_current | at most 50 nA | earlier 1208 nA (ff_hot); 28.8 nA at tt | earlier, sim | pending |
-| clkstop_settled | drift within 1 nA | earlier 1.87 nA (ff_hot); 0.07 nA at tt | earlier, sim | pending |
+| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V (ss_cold), 42 uV (ff_hot), 1.1 uV (ff_hot) | sim | met |
+| clkstop_current | at most 50 nA | 1195 nA (ff_hot); 31 nA at tt | sim | pending |
+| clkstop_settled | drift within 1 nA | 3.0 nA (ff_hot); -0.08 nA at tt | sim | pending |
 | vmax_tracking | at most 100 mV | earlier 217 mV (ss_cold); 13.6 mV at tt | earlier, sim | pending |
 | comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks; earlier figures met at every corner, and at the crossings but for three | earlier | met |
 
