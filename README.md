@@ -84,7 +84,7 @@ The project's own rows are given next.
 | pce_low_settled | gap at most 0.2 points | 0.45 (ff_hot); none at tt and ss_cold | CI | pending |
 | pce_high_settled | gap at most 0.2 points | 0.44 (ss_cold), 0.013 (ff_hot), 0.003 (tt) | CI | pending |
 | device stress (no row yet) | at most 1.95 V | not run on this array | | pending part |
-| novdd_backfeed | at most 1 uA into VDD | earlier 1.45 uA (ff_hot) | earlier | pending |
+| novdd_backfeed | at most 1 uA into VDD | 1.45 uA (ff_hot); 0.90 uA at ss_cold | sim | pending |
 | clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V (ss_cold), 42 uV (ff_hot), 1.1 uV (ff_hot) | sim | met |
 | clkstop_current | at most 50 nA | 1195 nA (ff_hot); 31 nA at tt | sim | pending |
 | clkstop_settled | drift within 1 nA | 3.0 nA (ff_hot); -0.08 nA at tt | sim | pending |
