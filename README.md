@@ -72,7 +72,7 @@ each row:
 | logic_bench, logic_reset | 0 | benches not built | | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | | pending |
 | pce_high_stretch (stretch) | at least 35%, tt | 29.48% | CI | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | not read on this version; earlier +11.4 nA | earlier | not known |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | -88.8 nA at -20 dBm (settle gap 0.38 nA) | sim | not met |
 
 The project's own rows are given next.
 
