@@ -728,6 +728,7 @@ and the 64-clock settle, which moved the first trial from 4.3 us to 2.3 us.
 Runs of the same decks to 2.6 us outside the sign-off stopped at the same
 time as they stand and with 2 ns bridge edges, and lock_low at tt went
 through with ngspice's rshunt at 1 Tohm (1 pA at 1 V on every node). Fix: the lock
-deck sets rshunt=1e12. The whole lock bench with it was run by
-`signoff sim` at lock_low tt and lock_high ff_hot (README, section 2), and
-not yet through a whole CI run.
+deck sets rshunt=1e12. Whole lock benches with it (`signoff sim`, lock_low
+at tt and lock_high at ff_hot) had run 34 CPU-minutes each without a
+failure but had not reached their end when last read, and no whole CI run
+has been made with it.
