@@ -203,12 +203,17 @@ was drawn and have not been timed again.
 | comp | tt | 13 s (earlier) |
 | divider | tt | 21 s (earlier) |
 
-The whole circuit (the logic through d_cosim) runs at about 110 s of CPU
-per simulated microsecond with a 40 ps step, and the 64-clock settle takes
-2 us off every lock run. By these times a whole `signoff run` of
-`signoff/bayrex.toml` costs about 640 CPU-minutes, of which the sixteen
-lock runs are about 400, so it needs about 80 minutes on eight cores and
-would not finish within 120 minutes on two. The earlier CI runs took 99, 83
+The whole circuit (the logic through d_cosim) ran at about 110 s of CPU
+per simulated microsecond with a 40 ps step on the schematic array, and the
+64-clock settle takes 2 us off every lock run. On the extracted array the
+runs of the same deck to 2.6 us took about 200 s per microsecond with eight
+runs on eight cores, and the lock_low (tt) and lock_high (ff_hot) runs of
+`signoff sim` had not reached LOCK after 40 CPU-minutes each. At 400
+CPU-minutes for the sixteen lock runs a whole `signoff run` of
+`signoff/bayrex.toml` costs about 640 CPU-minutes and needs about 80
+minutes on eight cores; at twice that for the lock runs it needs about 130,
+over the 120-minute limit. It would not finish within 120 minutes on two
+cores. The earlier CI runs took 99, 83
 and 73 minutes on eight cores. The drawn array's configuration adds about
 four minutes. The start state (`make start-state`) is not part of CI.
 
