@@ -16,7 +16,6 @@ so that the kit's mismatch is drawn for the whole device.
 """
 
 import collections
-import re
 import sys
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
@@ -185,10 +184,11 @@ def merge(text):
     after = sum(float(line.split()[3]) for line in capacitor_lines)
     if abs(before - inside - after) > 1e-6 * before:
         raise NetlistError(f"capacitance moved from {before:g} F to {after:g} F")
+    device_lines = merged_devices(devices)
     lines = (header + ["* sinks joined and fingers merged by layout/merge_extracted.py"]
-             + merged_devices(devices) + resistor_lines + others + capacitor_lines + footer)
+             + device_lines + resistor_lines + others + capacitor_lines + footer)
     summary = (f"{len(resistors)} resistor segments into {len(resistor_lines)}, "
-               f"{len(devices)} transistors into {len(merged_devices(devices))}, "
+               f"{len(devices)} transistors into {len(device_lines)}, "
                f"{len(capacitors)} capacitors into {len(capacitor_lines)}, "
                f"{inside * 1e15:.1f} fF of {before * 1e15:.1f} fF inside the sinks")
     return "\n".join(lines) + "\n", summary
