@@ -732,3 +732,15 @@ deck sets rshunt=1e12. Whole lock benches with it (`signoff sim`, lock_low
 at tt and lock_high at ff_hot) had run 34 CPU-minutes each without a
 failure but had not reached their end when last read, and no whole CI run
 has been made with it.
+
+40. High range unsettled after stage 1 lost its park devices (fixed)
+====================================================================
+
+With stage 1's bootstrap capacitor tied straight to its pump node and the
+previous start state, pce_high at tt (signoff sim, schematic, shunt match)
+read one stage's windows as 26.66%, 26.41% and 26.21%, falling too slowly to
+extrapolate, so the bench gave no figure; the low range settled at 8.10%
+(pin 45.7%). Cause: the start state held stage 1's clamp-gate offset from
+the switched bootstrap. Fix: the start state was generated again, after the
+matches changed, on the extracted array (entry 38); pce_high then settled at
+tt at 29.48% in the CI run of commit b54fdae.
