@@ -45,7 +45,9 @@ WINDOW_CYCLES = 200
 SINGLE_NS = 900
 # windows that agree this closely (points) count as settled, with their spread as the gap
 FLAT_PP = 0.02
-STEP_PS = 20
+# 40 ps moved the high range's single-window PCE at tt by -0.11, -0.03 and
+# +0.03 points (counts 3, 2, 1) against 20 ps, and C_in by 0.3%, in half the time
+STEP_PS = 40
 
 
 class BenchError(RuntimeError):
@@ -169,15 +171,35 @@ def stage_conditions(prefix, count, v_start, vmax):
     return conditions
 
 
-def array_circuit(settings, count, vdd, v_start):
+# The array's schematic, its subcircuits renamed, beside the drawn array's
+# extraction that signoff supplies, for the input capacitance before layout
+SCHEMATIC_CELLS = ("bayrex_array", "bayrex_stage", "bayrex_park", "bayrex_wide")
+SCHEMATIC_SUFFIX = "_schematic"
+SCHEMATIC_NAME = "bayrex_array" + SCHEMATIC_SUFFIX
+
+
+def schematic_array():
+    """Write the array's schematic into the run folder and return its path."""
+    text = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATIC_CELLS)
+    names = "|".join(SCHEMATIC_CELLS)
+    text = re.sub(rf"\b({names})\b(?!\.spice)", rf"\g<1>{SCHEMATIC_SUFFIX}", text)
+    if not re.search(rf"^\.subckt\s+{SCHEMATIC_NAME}\s", text, flags=re.MULTILINE):
+        raise BenchError(f"no {SCHEMATIC_NAME} subcircuit in the array's schematic")
+    path = pathlib.Path(environment()[0]) / f"{SCHEMATIC_NAME}.spice"
+    path.write_text(text)
+    return path
+
+
+def array_circuit(settings, count, vdd, v_start, array="bayrex_array"):
     """Rectifier with its drivers, VMAX, limiter and discharge, search blocks left out."""
-    lines = [
+    lines = [] if array == "bayrex_array" else [f".include {schematic_array()}"]
+    lines += [
         f".param rf_dbm = {settings['dbm']}",
         f".include {ROOT / 'benches' / settings['match']}",
         "Vpin rf pin 0",
         f"Vdd vdd 0 {vdd}",
         "XARR pin vrf vmax 0 tn1 tn2 tn3 tn4 tn5 tn6 tp1 tp2 tp3 tp4 tp5 tp6",
-        "+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 pw1 pw2 pw3 pwb1 pwb2 pwb3 bayrex_array",
+        f"+ pk2 pk3 pk4 pk5 pk6 pkb2 pkb3 pkb4 pkb5 pkb6 pw1 pw2 pw3 pwb1 pwb2 pwb3 {array}",
         "XVMAX vdd vrf vmax 0 bayrex_vmax",
         "XLIM vrf 0 bayrex_limit",
         "XDIS vrf disl dish 0 bayrex_discharge",
@@ -198,7 +220,7 @@ def array_circuit(settings, count, vdd, v_start):
     return lines
 
 
-def pce_at(settings, count, vdd, tag, windows=3):
+def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array"):
     """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles.
 
     The run loads V_RF with the range's resistor and a small capacitor, so
@@ -209,7 +231,7 @@ def pce_at(settings, count, vdd, tag, windows=3):
     v_start = start_voltage(settings, count)
     span = WINDOW_CYCLES / F_RF
     stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
-    body = array_circuit(settings, count, vdd, v_start) + [
+    body = array_circuit(settings, count, vdd, v_start, array) + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "save v(vrf) i(Vload) v(pin) i(Vpin)",
         f"tran {STEP_PS}p {stop * 1e9:.3f}n 0 {STEP_PS}p",
@@ -288,6 +310,13 @@ def pce_sweep(name, settings, vdd, windows=3):
     return {count: (results[count]["pce"],) for count in results if results[count]["pce"] is not None}, best
 
 
+def schematic_input(settings, count, vdd):
+    """R_in and C_in of the array's schematic at the best count, one window."""
+    result = pce_at(settings, count, vdd, f"schematic{count}", windows=1, array=SCHEMATIC_NAME)
+    print(f"rin_schematic_kohm = {result['rin'] / 1e3:.3f}")
+    print(f"cin_schematic_pf = {result['cin'] * 1e12:.4f}")
+
+
 # ---------------------------------------------------------------- entry
 def main(argv):
     if len(argv) != 3 or argv[1] != "pce" or argv[2] not in RANGES:
@@ -295,7 +324,9 @@ def main(argv):
         return 2
     try:
         _, _, _, vdd = environment()
-        pce_sweep("pce", RANGES[argv[2]], vdd)
+        settings = RANGES[argv[2]]
+        _, best = pce_sweep("pce", settings, vdd)
+        schematic_input(settings, best, vdd)
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,8 @@ Cstore  vrf    0      1n
 
 .control
 set num_threads=1
-tran 40p 3u 0 40p
+* 60 ps moved the peak by 1.2 mV against 40 ps at tt, in 0.71 of the time
+tran 60p 3u 0 60p
 meas tran vrf_peak_v max v(vrf)
 meas tran vrf_end_v avg v(vrf) from=2.8u to=3u
 meas tran vrf_low_v min v(vrf) from=2u to=3u

@@ -33,6 +33,11 @@ OUTPUTS = (["parkb6", "parkb5", "parkb4", "parkb3", "parkb2",
 CLOCK_NS = 31.25
 EN_RISE_NS = 200
 WORST_SCORE = 128
+# Against 40 ps at tt, 60 ps locked the same codes with the same timeouts,
+# moved LOCK in the low range by 0.07 us and a count's window by four half
+# clocks in the high range, and charged a slow count 15% more slowly; it
+# takes 0.7 of the time, which keeps the sixteen lock runs within CI's limit.
+WHOLE_STEP_PS = 60
 
 # ---------------------------------------------------------------- recorded vectors
 # Every long deck saves only what it writes, to keep the raw data small.
@@ -159,7 +164,7 @@ def lock_deck(settings, vdd, v_start, stop_us):
         "option rshunt=1e12",
         f"save v(lock_late) {written}",
         "stop when v(lock_late) > 0.9",
-        f"tran 40p {stop_us}u 0 40p",
+        f"tran {WHOLE_STEP_PS}p {stop_us}u 0 {WHOLE_STEP_PS}p",
         f"wrdata whole.txt {written}",
         ".endc",
     ]

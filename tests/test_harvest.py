@@ -73,3 +73,23 @@ def test_every_count_has_a_start():
             state = harvest.start_state(count)
             assert len(state["stages"]) == count
             assert len(state["fractions"]) == count - 1
+
+
+def test_schematic_array_is_renamed_throughout(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    text = harvest.schematic_array().read_text()
+    for cell in harvest.SCHEMATIC_CELLS:
+        assert f".subckt {cell}_schematic " in text
+        assert f".subckt {cell} " not in text
+    assert " bayrex_stage_schematic wpass=" in text
+    assert " bayrex_stage wpass=" not in text
+
+
+def test_schematic_array_without_its_subcircuit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(harvest, "SCHEMATIC_CELLS", ("bayrex_stage",))
+    with pytest.raises(harvest.BenchError, match="no bayrex_array_schematic"):
+        harvest.schematic_array()
