@@ -338,8 +338,10 @@ DR-15 names stay pending until the whole specification is built.
        every lock run and in search_time), and the drawn array is simulated
        from its extraction with each sink's segments and each device's
        fingers merged, which simulates as fast as the schematic where the
-       raw extraction was five times slower. Each bench's CPU time is in
-       the README.
+       raw extraction was five times slower. The lock deck runs at 60 ps
+       and the PCE runs at 40 ps, each compared at tt with the finer step
+       (design failures, entry 41). Each bench's CPU time is in the
+       README.
      - CI run time; README bench table
    * - DR-20
      - Both L-matches put the inductor from the pin to ground, where its
@@ -347,6 +349,71 @@ DR-15 names stay pending until the whole specification is built.
        range), so 46% of the available power reached the low-range pin.
      - serious
      - Both matches take the series-inductor form, with the array's C_in
-       as the shunt element and a shunt capacitor added only in the high
-       range, sized from the R_in and C_in of the extracted array at tt.
+       as the shunt element and no shunt capacitor, sized from the R_in and
+       C_in of the extracted array at tt. In the high range a sweep found
+       0.1 pF of shunt capacitance no better than none.
      - pce_low and pce_high (pin_pct) at every corner; vmax (limiter_peak)
+
+4. Review of a shorter recharge limit
+=====================================
+
+A recharge limit of 64 clocks in place of 128 was proposed to shorten the
+lock runs and the worst-case search, with the argument that a count unable
+to recover the discharge undershoot (under 0.2 V) in 64 clocks cannot cross
+the window (0.22 V in the low range, 0.25 V in the high range) in 64 clocks
+either. A reviewer who saw only the specification and the revised plan
+worked cases through it. The change was not taken. The findings and their
+dispositions are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 34 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RC-1
+     - The plan's typical trial gives the recharge 40 clocks against a
+       30-clock window, so a 64-clock recharge limit fails any count whose
+       window is longer than 48 clocks. At ss, 1.62 V, 0 C a best count
+       with a 50 to 64 clock window would score worst, and a three-way tie
+       locks the largest count.
+     - serious
+     - The recharge limit stays 128 clocks.
+     - search_tb (recharge limit case); lock_low and lock_high scores
+   * - RC-2
+     - A count whose stages were parked wakes up with time constants near
+       2 us, so its charging rate rises during the recharge and the
+       argument that the rate only falls does not hold.
+     - moderate
+     - The recharge limit stays 128 clocks.
+     - lock_low and lock_high at every corner
+   * - RC-3
+     - If DIS were released on a falling edge of CMP_LO, a trial that
+       starts with V_RF already below the window would hold DIS for its
+       whole 64 clocks and pull V_RF to 0 V.
+     - moderate
+     - None needed. The logic releases DIS on the synchronised level of
+       CMP_LO, so such a trial is released at once.
+     - search_tb (no discharge when already below the window)
+   * - RC-4
+     - With the present limits the search is bounded at 64 + 3 x 256 + 4
+       = 836 clocks (26 us), over the 20 us of the search_time row.
+     - minor
+     - None in this round. The row is judged at tt, where the low range
+       locks 15.1 us after EN with every trial timed out (lock_low, 60 ps
+       step, design failures, entry 41). A bound within 20 us needs a
+       limit from the release to CMP_HI and is weighed with the next
+       rectifier round.
+     - lock_low (search_time)
+   * - RC-5
+     - The discharge undershoot below 0.2 V has no delay budget and no
+       bench that prints it.
+     - minor
+     - None in this round. In the lock runs at tt (40 ps) V_RF stood at
+       0.370 V to 0.397 V when DIS was released, against the high range's
+       0.5 V threshold, and at 0.360 V against the low range's 0.444 V,
+       undershoots of 0.10 V to 0.13 V and 0.08 V.
+     - lock_low and lock_high waveforms

@@ -744,3 +744,49 @@ extrapolate, so the bench gave no figure; the low range settled at 8.10%
 the switched bootstrap. Fix: the start state was generated again, after the
 matches changed, on the extracted array (entry 38); pce_high then settled at
 tt at 29.48% in the CI run of commit b54fdae.
+
+41. CI stopped at its time limit (fixed in part)
+================================================
+
+The CI run of commit ffae8d1 was stopped at 7200 s while signoff/bayrex.toml
+was still in its spec check. Cause: the CPU time of the sixteen
+whole-circuit lock runs, not the extraction. Alone on the machine, 1.5 us of
+the lock deck at tt took 209 s with the extracted array and 204 s with the
+schematic array. With four to six runs sharing the machine, `signoff sim`
+of lock_low at tt took 51 minutes to LOCK (15.1 us after EN) and lock_high
+48 minutes (12.7 us), about 200 s per simulated microsecond at 40 ps, and then
+11 minutes each for the three 900 ns PCE runs at 20 ps. Every low-range
+trial times out in its 128-clock recharge, because the extracted array
+settles V_RF at 0.35 V to 0.47 V at counts 6 to 4 (200 kohm), under the
+0.444 V lower threshold (entry 37), and in the high range counts 3 and 2
+time out. Each run therefore lasts nearly as long as the limits allow, and
+sixteen of them need about 950 run-minutes, about two hours on eight cores
+before any other bench.
+
+Fix taken: the lock deck's step is 60 ps, the PCE runs of the pce and lock
+benches use 40 ps, the vmax bench 60 ps, and the lock benches are listed
+first in the configuration so that they start first. The comparisons, all
+at tt through `signoff sim` on the extracted array, are listed below.
+
+* Lock deck, 60 ps against 40 ps: the same codes (6 and 1), scores and
+  timeouts, except count 1's window in the high range (74 half clocks
+  against 70). LOCK came 15.08 us after EN against 15.15 us in the low range
+  and 13.55 us against 12.71 us in the high range, where count 3 recharged 15%
+  more slowly (0.023 V/us against 0.027 V/us). The whole-circuit part took
+  0.70 of the CPU time.
+* PCE runs, 40 ps against 20 ps, one 900 ns window: counts 3, 2 and 1 in
+  the high range read 5.086%, 9.571% and 29.415% against 5.192%, 9.597%
+  and 29.390%, and counts 6, 5 and 4 in the low range 1.889%, 2.715% and
+  3.457% against 1.939%, 2.761% and 3.479%. C_in read 0.623 pF against
+  0.622 pF. The PCE ratio moved from 0.558 to 0.546 in the low range and
+  stayed 1 in the high range.
+* vmax, 60 ps against 40 ps: limiter_peak 1.7279 V against 1.7291 V, in
+  0.71 of the time.
+
+Tried and not taken: a 64-clock recharge limit, which would have cut every
+low-range lock run by 6 us, was reviewed and refused (design review,
+section 4), because a count whose stages still wake up after un-parking
+could be scored worst where it would cross the window. ngspice's device
+bypass saved 4% and its KLU solver was slower. In 0.6 us of the lock deck
+the kit's res_xhigh_po body expression took a quarter of the time (60.5 s
+against 45.2 s with a linear body), which the kit's model sets.

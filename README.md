@@ -218,10 +218,13 @@ and 73 minutes on eight cores. The drawn array's configuration adds about
 four minutes. The start state (`make start-state`) is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
-ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs use
-a 20 ps step. One comparison on the first cut at tt found that a 40 ps step
-moves PCE by 0.05 points in the high range and 0.002 points in the low
-range, under the 0.2-point bound, so the whole-circuit runs use 40 ps.
+ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs of
+the pce and lock benches use 40 ps, which moved the single-window PCE at tt
+by 0.11 points or less against 20 ps, under the 0.2-point settling bound.
+The lock deck uses 60 ps and the vmax bench 60 ps. Against 40 ps at tt the
+lock runs locked the same codes with the same timeouts, LOCK moved by
+0.07 us in the low range and 0.84 us in the high range, and limiter_peak
+moved by 1.2 mV (design failures, entry 41).
 
 ## 5. Repository
 
