@@ -22,10 +22,15 @@ test: cosim
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration in signoff/. KLayout's DRC of the drawn array runs on
-# one thread, which signoff gives it only with -j 1.
+# one thread, which signoff gives it only with -j 1, so the drawn array's
+# configuration runs beside the whole IP's, and its report is printed after.
 signoff: cosim extract
-	$(SIGNOFF) run signoff/bayrex_array.toml -j 1
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build
+	$(SIGNOFF) run signoff/bayrex_array.toml -j 1 > build/bayrex_array.signoff.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG); whole=$$?; \
+	wait $$drawn; array=$$?; \
+	cat build/bayrex_array.signoff.log; \
+	test $$whole -eq 0 && test $$array -eq 0
 
 pending:
 	@echo "---------------------------------------------------------------- signoff/pending"

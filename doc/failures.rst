@@ -715,8 +715,8 @@ ff_hot were kept, and the rest of ff_hot holds the previous array's state.
 Fix: the file is written beside and then moved into place, so a reader sees
 the old file or the new one. A second run then wrote the ff_hot state.
 
-39. Whole-circuit runs stopped at the first trial (fixed, not yet run through CI)
-=================================================================================
+39. Whole-circuit runs stopped at the first trial (fixed)
+=========================================================
 
 In the CI run of commit b54fdae, five of the sixteen lock runs (lock_low at
 tt, ff_hot and in mismatch samples 1 and 5, and lock_high at ff_hot)
@@ -730,8 +730,9 @@ time as they stand and with 2 ns bridge edges, and lock_low at tt went
 through with ngspice's rshunt at 1 Tohm (1 pA at 1 V on every node). Fix: the lock
 deck sets rshunt=1e12. Whole lock benches with it (`signoff sim`, lock_low
 at tt and lock_high at ff_hot) had run 34 CPU-minutes each without a
-failure but had not reached their end when last read, and no whole CI run
-has been made with it.
+failure but had not reached their end when last read. In the CI run of
+commit 9fe7df7 every lock run that was let finish (all six corners and two
+mismatch samples of the low range) reached LOCK.
 
 40. High range unsettled after stage 1 lost its park devices (fixed)
 ====================================================================
@@ -783,6 +784,15 @@ at tt through `signoff sim` on the extracted array, are listed below.
 * vmax, 60 ps against 40 ps: limiter_peak 1.7279 V against 1.7291 V, in
   0.71 of the time.
 
+A coarser lock deck was tried at tt on the same tree. At 80 ps the whole
+circuit took 0.7 of the 60 ps time, locked the same codes with the same
+timeouts, and read count 1's window in the high range as 79 half clocks
+(70 at 40 ps). At 100 ps it took longer than at 80 ps (26 and 29 minutes
+against 22 and 24 for the low and high range, five runs sharing the
+machine); the cause was not traced. Neither was taken: the high
+range at ff_hot scored count 1 at 108 half clocks at 60 ps, close to the
+128 that scores worst, and each coarser step lengthened that window.
+
 Tried and not taken: a 64-clock recharge limit, which would have cut every
 low-range lock run by 6 us, was reviewed and refused (design review,
 section 4), because a count whose stages still wake up after un-parking
@@ -790,3 +800,9 @@ could be scored worst where it would cross the window. ngspice's device
 bypass saved 4% and its KLU solver was slower. In 0.6 us of the lock deck
 the kit's res_xhigh_po body expression took a quarter of the time (60.5 s
 against 45.2 s with a linear body), which the kit's model sets.
+
+CI with these cuts: the run of commit 9fe7df7 was stopped at 90 minutes,
+when its first eight lock runs had taken 37 to 54 minutes each and the
+last eight would have ended near 125 minutes, over the 120-minute limit.
+State: open. The design's trials time out (rows of entry 35), and no cut
+that keeps the lock runs' accuracy brings CI within its limit.
