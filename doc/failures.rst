@@ -791,7 +791,9 @@ timeouts, and read count 1's window in the high range as 79 half clocks
 against 22 and 24 for the low and high range, five runs sharing the
 machine); the cause was not traced. Neither was taken: the high
 range at ff_hot scored count 1 at 108 half clocks at 60 ps, close to the
-128 that scores worst, and each coarser step lengthened that window.
+128 that scores worst, and each coarser step lengthened that window. A
+run of lock_high at ff_hot at 80 ps, alone on the machine, had not reached
+LOCK after 23 minutes and was stopped, so 80 ps is not shown safe there.
 
 Tried and not taken: a 64-clock recharge limit, which would have cut every
 low-range lock run by 6 us, was reviewed and refused (design review,
