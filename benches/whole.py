@@ -35,8 +35,8 @@ EN_RISE_NS = 200
 WORST_SCORE = 128
 # Against 40 ps at tt, 60 ps locked the same codes with the same timeouts,
 # moved LOCK in the low range by 0.07 us and a count's window by four half
-# clocks in the high range, and charged a slow count 15% more slowly; it
-# takes 0.7 of the time, which keeps the sixteen lock runs within CI's limit.
+# clocks in the high range, and charged a slow count 15% more slowly, in 0.7
+# of the time.
 WHOLE_STEP_PS = 60
 
 # ---------------------------------------------------------------- recorded vectors

@@ -80,7 +80,9 @@ The project's own rows are given next.
 | comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks; earlier figures met at every corner, and at the crossings but for three | met earlier |
 
 The pce benches print the input of the array's schematic beside the
-extracted one, from one window ending at 900 ns at the best count. In the
+extracted one, from one window ending at 900 ns at the best count, which
+is not shown settled (the single-window PCE still moved by up to 0.06
+points per 100 ns at tt). In the
 low range (four stages, -15 dBm) the schematic shows C_in = 0.32 pF and
 R_in = 15.7 kohm at tt, where the extraction shows 0.76 pF and 4.7 kohm;
 in the high range (one stage, 0 dBm) 0.26 pF and 1.61 kohm against
