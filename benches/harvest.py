@@ -220,7 +220,7 @@ def array_circuit(settings, count, vdd, v_start, array="bayrex_array"):
     return lines
 
 
-def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array"):
+def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array", step_ps=STEP_PS):
     """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles.
 
     The run loads V_RF with the range's resistor and a small capacitor, so
@@ -234,7 +234,7 @@ def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array"):
     body = array_circuit(settings, count, vdd, v_start, array) + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "save v(vrf) i(Vload) v(pin) i(Vpin)",
-        f"tran {STEP_PS}p {stop * 1e9:.3f}n 0 {STEP_PS}p",
+        f"tran {step_ps}p {stop * 1e9:.3f}n 0 {step_ps}p",
         f"wrdata {tag}.txt v(vrf) i(Vload) v(pin) i(Vpin)", ".endc"]
     folder, _ = run_deck(tag, "\n".join(body))
     record = measure.read_wrdata(folder / f"{tag}.txt", ["vrf", "iload", "vpin", "ipin"])
@@ -242,7 +242,7 @@ def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array"):
     readings = []
     for index in range(windows):
         end = stop - (windows - 1 - index) * span
-        inside = record["t"] <= end + 0.5 * STEP_PS * 1e-12
+        inside = record["t"] <= end + 0.5 * step_ps * 1e-12
         t = record["t"][inside]
         efficiency = measure.pce(t, record["vrf"][inside], record["iload"][inside],
                                  settings["c_pce"], available, F_RF, WINDOW_CYCLES)
@@ -288,10 +288,10 @@ def best_settled(results):
     return best
 
 
-def pce_sweep(name, settings, vdd, windows=3):
+def pce_sweep(name, settings, vdd, windows=3, step_ps=STEP_PS):
     results = {}
     for count in settings["counts"]:
-        result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows)
+        result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows, step_ps=step_ps)
         if result["pce"] is not None:
             print(f"pce{count}_pct = {100 * result['pce']:.3f}")
         print(f"pce{count}_last_pct = {100 * result['last']:.3f}")

@@ -38,6 +38,9 @@ WORST_SCORE = 128
 # clocks in the high range, and charged a slow count 15% more slowly, in 0.7
 # of the time.
 WHOLE_STEP_PS = 60
+# The PCE runs after LOCK: against 20 ps at tt, 60 ps moved each count's
+# single-window PCE by 0.14 points or less, inside the 0.2-point settling bound.
+SWEEP_STEP_PS = 60
 
 # ---------------------------------------------------------------- recorded vectors
 # Every long deck saves only what it writes, to keep the raw data small.
@@ -292,7 +295,7 @@ def lock_bench(range_name):
     print(f"vstart_v = {v_start}")
     folder, log = run_whole("whole", lock_deck(settings, vdd, v_start, 30))
     code = reduce_whole(folder / "whole.txt", log, vdd, settings["counts"])
-    results, best = pce_sweep("pce", settings, vdd, windows=1)
+    results, best = pce_sweep("pce", settings, vdd, windows=1, step_ps=SWEEP_STEP_PS)
     if code not in results:
         raise BenchError(f"locked code {code} is outside the range's counts")
     print(f"pce_ratio = {results[code][0] / results[best][0]:.4f}")
