@@ -57,7 +57,8 @@ started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SI
 | bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | met earlier |
 | limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
 | model_agreement | at most 3 pp | model not built | pending |
-| logic_bench, logic_reset | 0 | benches not built | pending |
+| logic_bench | 0 failures | bench built; not run, the model and its fit file are not in the tree yet | pending |
+| logic_reset | 0 unknown outputs | sim 0 | met |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
 | pce_high_stretch (stretch) | at least 35%, tt | 29.52% | not met |
 | sensitivity_stretch (stretch) | at least 0 nA, tt | sim -88.8 nA at -20 dBm (settle gap 0.38 nA) | not met |
@@ -184,6 +185,7 @@ two thirds of that.
 | vmax | tt | 6.0 min alone at 60 ps (sim; 8.4 min at 40 ps) |
 | bias_start, comp, divider, limit, vmax_track | tt | 7 s, 13 s, 21 s, under 1 min, 15 s (earlier) |
 | novdd, clkstop | tt | 272 s, 59 s (earlier) |
+| logic_reset | no corner | 3 s (Icarus, compile and run) |
 
 The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
 lock runs ended 37 to 54 minutes after they started, and the last eight would
@@ -212,7 +214,7 @@ The repository is laid out as follows.
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `rtl/` | search logic and its d_cosim wrapper |
 | `layout/` | `bayrex_array.py`, the array's layout script; `merge_extracted.py`, the simulated netlist from the extraction; `plot.py`, the layout picture |
-| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `start_state.py` (settled start state), `crossed.py` and `crossed.toml` (crossed corners) |
+| `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `start_state.py` (settled start state), `crossed.py` and `crossed.toml` (crossed corners), `logic.py` (logic benches) with `search_bench.py` (cocotb bench) and `search_rules.py` (reference of the search rules) |
 | `bayrex/` | `measure.py`, the PCE, input-impedance, charge-time, settling and terminal-stress extraction |
 | `tests/` | unit tests and the inputs they write (`tests/cases/`, with the planted faults) |
 | `signoff/` | `bayrex.toml` and `bayrex_array.toml`, the locked limits files, `pending` |
