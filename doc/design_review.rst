@@ -414,6 +414,6 @@ dispositions are listed below.
      - minor
      - None in this round. In the lock runs at tt (40 ps) V_RF stood at
        0.370 V to 0.397 V when DIS was released, against the high range's
-       0.5 V threshold, and at 0.360 V against the low range's 0.444 V,
-       undershoots of 0.10 V to 0.13 V and 0.08 V.
+       0.444 V threshold, and at 0.360 V against the low range's 0.408 V,
+       undershoots of 0.05 V to 0.07 V and 0.05 V.
      - lock_low and lock_high waveforms

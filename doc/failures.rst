@@ -757,10 +757,10 @@ schematic array. With four to six runs sharing the machine, `signoff sim`
 of lock_low at tt took 51 minutes to LOCK (15.1 us after EN) and lock_high
 48 minutes (12.7 us), about 200 s per simulated microsecond at 40 ps, and then
 11 minutes each for the three 900 ns PCE runs at 20 ps. Every low-range
-trial times out in its 128-clock recharge, because the extracted array
-settles V_RF at 0.35 V to 0.47 V at counts 6 to 4 (200 kohm), under the
-0.444 V lower threshold (entry 37), and in the high range counts 3 and 2
-time out. Each run therefore lasts nearly as long as the limits allow, and
+trial scores worst, because the extracted array settles V_RF at 0.35 V to
+0.47 V at counts 6 to 4 (200 kohm), around the 0.408 V lower threshold and
+far under the 0.612 V upper one (entry 37), and in the high range counts 3
+and 2 time out. Each run therefore lasts nearly as long as the limits allow, and
 sixteen of them need about 950 run-minutes, about two hours on eight cores
 before any other bench.
 
