@@ -7,7 +7,7 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending crossed start-state layout extract picture clean
+.PHONY: all main test check signoff pending crossed start-state layout extract picture flow clean
 
 all: cosim
 
@@ -69,6 +69,13 @@ picture: build/layout/bayrex_array.gds
 build/layout/bayrex_array.sim.spice: build/layout/bayrex_array.gds layout/merge_extracted.py $(wildcard cells/bayrex_*.spice)
 	$(SIGNOFF) extract signoff/bayrex_array.toml -D simulated=
 	$(PYTHON) layout/merge_extracted.py build/extracted/bayrex_array.spice $@
+
+# ---------------------------------------------------------------- logic flow
+# Search logic through the stock OpenROAD flow on sky130hd, in build/flow.
+# The sign-off's flow bench reads these results, and runs the flow itself
+# when they are missing or older than their inputs.
+flow:
+	flow/flow.sh build
 
 clean:
 	rm -rf build

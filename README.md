@@ -58,7 +58,7 @@ started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SI
 | limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
 | model_agreement | at most 3 pp | model not built | pending |
 | logic_bench, logic_reset | 0 | benches not built | pending |
-| flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | signoff sim of the flow bench on this tree: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
 | pce_high_stretch (stretch) | at least 35%, tt | 29.52% | not met |
 | sensitivity_stretch (stretch) | at least 0 nA, tt | sim -88.8 nA at -20 dBm (settle gap 0.38 nA) | not met |
 
@@ -158,6 +158,23 @@ by Netgen, and to its one row, array_leakage, on the extracted array alone.
 `signoff/bayrex.toml` (kind models) holds every locked row, with the array
 simulated from its extraction and every other block from its schematic.
 
+The search logic is taken through the stock OpenROAD flow on sky130hd by
+`make flow` (`flow/flow.sh`, with `flow/config.mk` and
+`flow/bayrex_search.sdc`), which writes build/flow. The clock is 32 MHz.
+EN, RANGE, CMP_LO and CMP_HI are asynchronous, so no path from these pins
+into a register is timed, while the release of every register by the EN
+synchroniser is timed as recovery and removal. The outputs drive analog
+blocks with no clock, and each must settle within 10 ns of a clock edge and
+within 5 ns of a pin change on the paths that bypass the registers (DIS
+released by CMP_LO, the outputs gated by EN, the count decoded from RANGE).
+The flow repairs both corners (ss at 1.60 V and ff at 1.95 V, both at -40 C,
+the nearest Liberty views to the 1.62 V to 1.98 V rail). The sign-off's
+flow bench reads the routed design in OpenROAD with one corner loaded at a
+time, the final SPEF and a 5% derate, and takes the violation count from
+detailed routing. It runs the flow itself when build/flow is missing or was
+made from other inputs, which a stamp of the RTL, the flow files, the
+Liberty views and the tools tells.
+
 The crossed corners are run outside CI with `make crossed`, which runs the
 short benches through `signoff sim` at the corners of `benches/crossed.toml`
 and writes the table `doc/crossed.rst` from signoff's verdicts. The start
@@ -184,6 +201,7 @@ two thirds of that.
 | vmax | tt | 6.0 min alone at 60 ps (sim; 8.4 min at 40 ps) |
 | bias_start, comp, divider, limit, vmax_track | tt | 7 s, 13 s, 21 s, under 1 min, 15 s (earlier) |
 | novdd, clkstop | tt | 272 s, 59 s (earlier) |
+| flow | none | 7.2 min wall and 9.0 CPU-min on two cores for the flow, 6 s to read its results (sim, on a loaded machine) |
 
 The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
 lock runs ended 37 to 54 minutes after they started, and the last eight would
@@ -211,6 +229,7 @@ The repository is laid out as follows.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `rtl/` | search logic and its d_cosim wrapper |
+| `flow/` | `flow.sh`, the search logic through the stock OpenROAD flow and its sign-off figures; `config.mk` and `bayrex_search.sdc` |
 | `layout/` | `bayrex_array.py`, the array's layout script; `merge_extracted.py`, the simulated netlist from the extraction; `plot.py`, the layout picture |
 | `benches/` | ngspice decks, the RF source and match, `harvest.py` (PCE benches), `whole.py` (whole-circuit lock and clock-stop benches), `stress.py` (device terminal voltages), `start_state.py` (settled start state), `crossed.py` and `crossed.toml` (crossed corners) |
 | `bayrex/` | `measure.py`, the PCE, input-impedance, charge-time, settling and terminal-stress extraction |
