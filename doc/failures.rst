@@ -808,3 +808,39 @@ when its first eight lock runs had taken 37 to 54 minutes each and the
 last eight would have ended near 125 minutes, over the 120-minute limit.
 State: open. The design's trials time out (rows of entry 35), and no cut
 that keeps the lock runs' accuracy brings CI within its limit.
+
+42. CI over its budget, second round (open)
+===========================================
+
+The landing CI of commit 6d2ac22 passed in 6727 s (112 minutes) on eight
+cores, within the 120-minute limit and over the 80-minute budget of the
+drawn array's stage of the work. The lock runs still dominate it (entry 41).
+
+Fix taken: the three PCE runs that each lock bench makes after LOCK use
+60 ps instead of 40 ps. At tt, on the extracted array, one 900 ns window read
+1.802%, 2.628% and 3.404% for counts 6, 5 and 4 (40 ps: 1.889%, 2.715% and
+3.457%; 20 ps: 1.939%, 2.761% and 3.479%) and 5.071%, 9.513% and 29.433% for
+counts 3, 2 and 1 (40 ps: 5.086%, 9.571% and 29.415%; 20 ps: 5.192%, 9.597%
+and 29.390%). Against 20 ps every count moved by 0.14 points or less, inside
+the 0.2-point settling bound. The low-range ratio of the blind count 6 moved
+from 0.546 to 0.529, and the high range stayed at 1. Run side by side with
+about five runs sharing the machine, the three high-range runs took
+8.5 CPU-minutes at 60 ps and 11.6 at 40 ps, which saves about 50 CPU-minutes
+over the sixteen lock runs.
+
+Tried and not taken: the lock deck at 80 ps at ff_hot. With about five runs
+sharing the machine, lock_high had not reached LOCK after 40 minutes
+(36 CPU-minutes), where the 60 ps run's whole-circuit part had taken
+44 minutes with eight to nine runs sharing the machine. The coarser step
+gives no saving at ff_hot.
+
+The window thresholds stated in entries 41 and 37 and in the pending list
+came from the plan's first divider ratios (0.9 and 0.8). As built the ratios
+are 0.98 and 0.9, so the low range's window is 0.408 V to 0.612 V and the
+high range's 0.444 V to 0.667 V; the texts are corrected. On the extracted
+array counts 6 to 4 settle V_RF at 0.34 V to 0.46 V, so a low-range trial
+either never reaches CMP_LO or never reaches CMP_HI, and scores worst.
+
+State: open. The budget needs the low range's trials to cross their window,
+which needs the 0.25 pF less on RF of entry 37, part of the next rectifier
+round (DR-15).
