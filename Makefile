@@ -7,7 +7,7 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending crossed start-state layout extract picture clean
+.PHONY: all main test check signoff pending crossed start-state model-fit layout extract picture clean
 
 all: cosim
 
@@ -49,6 +49,20 @@ crossed: cosim extract
 # benches/start_state.json. Run it again when a rectifier cell changes.
 start-state: extract
 	$(PYTHON) benches/start_state.py --all -j 7
+
+# ---------------------------------------------------------------- model fit
+# Fitted model figures for the logic bench; writes bayrex/model_fit.json.
+# Run it again when a cell of the array, comparator or discharge changes.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS    := build/signoff/model_fit.sim.model_fit/spec/model_fit
+
+model-fit: cosim extract
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim benches/model_fit.toml model_fit --corner $$corner --samples 0 || exit 1; \
+	  cp $(MODEL_RUNS)/$$corner/model_fit.json build/model/$$corner.json || exit 1; \
+	done
+	$(PYTHON) benches/model.py --merge bayrex/model_fit.json $(MODEL_CORNERS:%=build/model/%.json)
 
 # ---------------------------------------------------------------- layout
 # Drawn rectifier array. Its simulated netlist is Magic's extraction, taken

@@ -220,15 +220,17 @@ def array_circuit(settings, count, vdd, v_start, array="bayrex_array"):
     return lines
 
 
-def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array"):
+def pce_at(settings, count, vdd, tag, windows=3, array="bayrex_array", v_start=None):
     """PCE, pin share and rectifier efficiency over the last `windows` windows of 200 RF cycles.
 
     The run loads V_RF with the range's resistor and a small capacitor, so
     V_RF settles within the run (time constant 0.1 us to 0.4 us) instead of
     the 4 us to 5 us of the storage capacitor, whose size bears on the charge
-    time and not on the settled PCE.
+    time and not on the settled PCE. v_start, if given, replaces the start
+    state's V_RF.
     """
-    v_start = start_voltage(settings, count)
+    if v_start is None:
+        v_start = start_voltage(settings, count)
     span = WINDOW_CYCLES / F_RF
     stop = LEAD_NS * 1e-9 + 3 * span if windows == 3 else SINGLE_NS * 1e-9
     body = array_circuit(settings, count, vdd, v_start, array) + [
