@@ -1,6 +1,6 @@
-=======================
+========================
 BAYREX behavioural model
-=======================
+========================
 
 1. Equations
 ============
@@ -85,7 +85,17 @@ score wins with a tie going to the larger count. A wrong lock is a locked
 count under 90% of the best count's PCE, and its odds come from 2000 draws
 of offset, jitter and phase from seed 1. The window is taken at the
 ladder's 0.4 V and 0.6 V over a divider ratio of 0.9 (low range) and 0.8
-(high range).
+(high range). For each fitted range at its specification power (-15 dBm
+into 200 kohm, 0 dBm into 5.1 kohm) the bench prints the best count, the
+count that the window picks, each count's score and the odds of a wrong
+lock.
+
+In the low range the model's counts settle below the window's upper
+threshold at every corner, so every trial scores worst and count six is
+locked blind, as in the lock_low bench. Note that bayrex_divider is sized
+for ratios of 0.98 and 0.9, so the model's window sits higher than the
+circuit's (0.44 V to 0.67 V of V_RF against 0.41 V to 0.61 V in the low
+range, 0.5 V to 0.75 V against 0.44 V to 0.67 V in the high range).
 
 4. Agreement
 ============
@@ -96,23 +106,27 @@ model's V_RF, and prints the difference of the two PCE figures as
 ``pce_error_pp`` (the specification allows 3 points). This single window is
 not shown settled. The following figures were read with ``signoff sim``.
 
-==========  ===========  ===========  ===========  ===========  ===========  ==========
-Corner      V_th (V)     V_ov,ref (V) Model PCE    Array PCE    Error (pp)   CPU (s)
-==========  ===========  ===========  ===========  ===========  ===========  ==========
-tt          -0.0965      0.0773       7.875%       6.987%       0.888        TT_CPU
-ss_cold     -0.1618      0.1115       5.664%       4.482%       1.182        314
-ff_hot      -0.1755      0.0763       10.441%      8.757%       1.684        329
-==========  ===========  ===========  ===========  ===========  ===========  ==========
+=========  ==========  ==========  =======  ==================  =================  =======  =======
+Corner     V_ov,ref    Residual    Count    Model PCE, V_RF     Array PCE, V_RF    Error    CPU
+=========  ==========  ==========  =======  ==================  =================  =======  =======
+tt         0.0620 V    35 mV       5        7.506%, 1.225 V     6.523%, 1.148 V    0.983    317 s
+ss_cold    0.0845 V    18 mV       4        4.835%, 0.983 V     4.479%, 0.945 V    0.356    326 s
+ff_hot     0.0478 V    100 mV      6        10.354%, 1.439 V    8.102%, 1.284 V    2.252    312 s
+=========  ==========  ==========  =======  ==================  =================  =======  =======
 
-The agreement run starts where the model puts V_RF, and at every corner
-V_RF fell through the run (1.255 V to 1.186 V at tt, 1.064 V to 0.948 V at
-ss_cold, 1.445 V to 1.332 V at ff_hot), so the settled array figure lies
-further from the model than the printed one. At ff_hot the model's best
-count at -10 dBm is five, one more than the fitted count.
-The fit is made at the agreement's own power and count, so the row checks
-the stage law along the load line and the loads on V_RF outside the array.
-The sweep from -20 to 0 dBm (``model_sweep.txt`` in the run folder) and the
-other counts are extrapolated and have not been compared with the array.
+V_th is zero at every corner. The residual is the larger of the two held
+points' errors in V_RF. The count is the model's best count at
+-10 dBm, the array's V_RF is its value at the end of the run, and the error
+is in points. The CPU time is that of the whole bench at one corner, with
+one ngspice thread, on a machine shared with other runs. The agreement run
+starts where the model puts V_RF, and at every corner V_RF fell through the
+run, so the settled array figure lies further from the model than the
+printed one, most at ff_hot, where V_RF ended 0.155 V below its start.
+The fit is made at the agreement's own power and at four stages, so the
+row checks the stage law along the load line and across one or two
+counts, and the loads on V_RF outside the array. The sweep from -20 to
+0 dBm (``model_sweep.txt`` in the run folder, and ``sweep_pce`` in the
+fit file) has not been compared with the array away from -10 dBm.
 
 5. Fit for the logic bench
 ==========================
@@ -124,7 +138,27 @@ the logic bench. It is written by ``make model-fit``, which runs
 range is fitted at one stage and 0 dBm, at one and 0.6 times the start
 state's V_RF, with runs of 700 ns because V_RF dips for about 0.6 us from
 the start state at 0 dBm. Those runs are too long for CI, so the sign-off
-bench fits the low range alone.
+bench fits the low range alone. The model's figures from that fit are set
+beside the array's own benches in the table below (the array's figures are
+those of section 2 of the README, from the pce and lock benches).
+
+=======================================  ===============  ===============  ===============
+Figure                                   tt               ss_cold          ff_hot
+=======================================  ===============  ===============  ===============
+high range, one stage, 0 dBm: model PCE  27.59%           25.69%           20.03%
+same, pce_high on the array              29.52%           25.93%           21.15%
+high range, one stage: model score       72 half clocks   52 half clocks   118 half clocks
+same, lock_high on the array             74 half clocks   59 half clocks   108 half clocks
+low range, four stages, -15 dBm: model   5.09%            3.06%            7.09%
+same, pce_low on the array               3.34%            0.6%, unsettled  7.77%
+comparator offset, one sigma             8.72 mV          8.76 mV          8.66 mV
+comparator delay, 10 mV overdrive        170 ns           205 ns           136 ns
+jitter estimate from .noise              7.6 ns           9.9 ns           9.9 ns
+=======================================  ===============  ===============  ===============
+
+The model picks one stage in the high range at every corner, with odds of
+a wrong lock of 0 at tt and ss_cold and 0.10 at ff_hot, where its trial
+lasts 118 of the 128 half clocks allowed.
 
 6. Limits of the fit
 ====================

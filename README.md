@@ -56,7 +56,7 @@ started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SI
 | control_current | at most 1.5 uA, tt | 1.25 uA | met |
 | bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | met earlier |
 | limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
-| model_agreement | at most 3 pp | sim 1.684 pp (ff_hot, five stages); 0.888 pp at tt, 1.182 pp at ss_cold, four stages; the array's single window is not shown settled (`doc/model.rst`) | met |
+| model_agreement | at most 3 pp | sim 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
 | logic_bench, logic_reset | 0 | benches not built | pending |
 | flow_setup, flow_hold, flow_route | slack 0, violations 0 | flow not written | pending |
 | pce_high_stretch (stretch) | at least 35%, tt | 29.52% | not met |
@@ -97,10 +97,10 @@ the layout script) is caught by LVS of the drawn array, and the divider
 fault (the upper section's length digits transposed) by
 divider_ratio_high. The discharge fault (the high-range switch's gate
 entered as VRF) was shown with `signoff sim` of the model bench on a
-patched copy at tt, where model_agreement read 5.509 pp (model 7.875%,
-array 2.366%) and the model's high-range discharge resistance rose from
-0.79 kohm to 263 kohm; it was not run through `signoff run --only faults`
-or at the other corners. The fault of stage 4's park lines is not caught: the
+patched copy at tt, where model_agreement read 5.250 pp (model 7.506%,
+array 2.256% at five stages) and the model's high-range discharge
+resistance rose from 0.79 kohm to 263 kohm; it was not run through
+`signoff run --only faults` or at the other corners. The fault of stage 4's park lines is not caught: the
 sensitivity row it aims at is not met at every corner without it, and with
 the patch applied the array's extraction no longer matches its schematic,
 so signoff gives the row no value.
@@ -193,7 +193,7 @@ two thirds of that.
 | vmax | tt | 6.0 min alone at 60 ps (sim; 8.4 min at 40 ps) |
 | bias_start, comp, divider, limit, vmax_track | tt | 7 s, 13 s, 21 s, under 1 min, 15 s (earlier) |
 | novdd, clkstop | tt | 272 s, 59 s (earlier) |
-| model | tt, ss_cold, ff_hot | 388 s, 314 s, 329 s of CPU (sim; the tt run also fitted the high range, about 60 s) |
+| model | tt, ss_cold, ff_hot | 317 s, 326 s, 312 s of CPU (sim) |
 
 The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
 lock runs ended 37 to 54 minutes after they started, and the last eight would
