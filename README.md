@@ -56,7 +56,7 @@ started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SI
 | control_current | at most 1.5 uA, tt | 1.25 uA | met |
 | bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | met earlier |
 | limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
-| model_agreement | at most 3 pp | model not built | pending |
+| model_agreement | at most 3 pp | sim 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
 | logic_bench | 0 failures | bench built; not run, the model and its fit file are not in the tree yet | pending |
 | logic_reset | 0 unknown outputs | sim 0 | met |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | signoff sim of the flow bench on this tree: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
@@ -93,10 +93,15 @@ on RF, which is why the low range lost most of its conversion when drawn
 available power to the pin in the high range and 48.2% in the low range at
 tt (pin_pct).
 
-Three faults are planted. The layout fault (the well ties' via left off in
+Four faults are planted. The layout fault (the well ties' via left off in
 the layout script) is caught by LVS of the drawn array, and the divider
 fault (the upper section's length digits transposed) by
-divider_ratio_high. The fault of stage 4's park lines is not caught: the
+divider_ratio_high. The discharge fault (the high-range switch's gate
+entered as VRF) was shown with `signoff sim` of the model bench on a
+patched copy at tt, where model_agreement read 5.250 pp (model 7.506%,
+array 2.256% at five stages) and the model's high-range discharge
+resistance rose from 0.79 kohm to 263 kohm; it was not run through
+`signoff run --only faults` or at the other corners. The fault of stage 4's park lines is not caught: the
 sensitivity row it aims at is not met at every corner without it, and with
 the patch applied the array's extraction no longer matches its schematic,
 so signoff gives the row no value.
@@ -176,6 +181,10 @@ detailed routing. It runs the flow itself when build/flow is missing or was
 made from other inputs, which a stamp of the RTL, the flow files, the
 Liberty views and the tools tells.
 
+The model (`bayrex/model.py`, `doc/model.rst`) is fitted in CI by the
+model bench, in the low range. The fit of both ranges that the logic bench
+reads, `bayrex/model_fit.json`, is written outside CI by `make model-fit`.
+
 The crossed corners are run outside CI with `make crossed`, which runs the
 short benches through `signoff sim` at the corners of `benches/crossed.toml`
 and writes the table `doc/crossed.rst` from signoff's verdicts. The start
@@ -204,6 +213,7 @@ two thirds of that.
 | novdd, clkstop | tt | 272 s, 59 s (earlier) |
 | logic_reset | no corner | 3 s (Icarus, compile and run) |
 | flow | none | 7.2 min wall and 9.0 CPU-min on two cores for the flow, 6 s to read its results (sim, on a loaded machine) |
+| model | tt, ss_cold, ff_hot | 317 s, 326 s, 312 s of CPU (sim) |
 
 The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
 lock runs ended 37 to 54 minutes after they started, and the last eight would
