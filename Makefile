@@ -7,7 +7,7 @@ CONFIG  := signoff/bayrex.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all main test check signoff pending crossed start-state model-fit layout extract picture flow clean
+.PHONY: all main test check signoff pending crossed start-state model-fit layout extract picture plots flow clean
 
 all: cosim
 
@@ -75,6 +75,10 @@ build/layout/bayrex_array.gds: layout/bayrex_array.py
 	$(PYTHON) layout/bayrex_array.py build/layout
 
 extract: build/layout/bayrex_array.sim.spice
+
+# datasheet plots from the model fit and the runs' figures (committed)
+plots:
+	$(PYTHON) doc/plots.py
 
 # layout picture for the documents (committed, so not part of check)
 picture: build/layout/bayrex_array.gds

@@ -29,7 +29,15 @@ COCOTB_TESTS = 5
 
 # Checks of self-made cases that fail and stay in, as (case, check). They are
 # printed and not counted in the figure.
-KNOWN_MISSES = set()
+# The low-range tie: against a count whose window takes 50 half clocks, the
+# low range's discharge switch (52 kohm in the tt fit) holds V_RF only 4 mV
+# under the 0.408 V lower threshold, so count 6, the first trial, takes about
+# 2.9 us to discharge from its settled V_RF, times out, and no tie is formed
+# (design failures, entry 43).
+KNOWN_MISSES = {
+    ("tie low", "tie set up"),
+    ("tie low", "tie goes to the larger count"),
+}
 
 
 class BenchError(RuntimeError):

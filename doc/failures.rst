@@ -844,3 +844,30 @@ either never reaches CMP_LO or never reaches CMP_HI, and scores worst.
 State: open. The budget needs the low range's trials to cross their window,
 which needs the 0.25 pF less on RF of entry 37, part of the next rectifier
 round (DR-15).
+
+43. Low-range discharge switch too weak for a strong count (open)
+=================================================================
+
+The cocotb bench's low-range tie case sets up counts whose window takes
+50 half clocks (22 pF, 200 kohm) and failed once the model's window was set
+to the divider ratio as built (lower threshold 0.408 V). Against such a
+count, the low range's discharge switch, 52 kohm at tt in the model's fit
+(read at the middle of the window through bayrex_driver), holds V_RF only
+4 mV under the lower threshold. The first trial starts from the count's
+settled V_RF of 0.86 V and needs about 2.9 us to reach the threshold, so it
+times out at 64 clocks and scores worst. The logic does what its rules say,
+and the reference agrees with it.
+
+Cause: the weak switch was sized so that V_RF undershoots the lower
+threshold by less than 0.2 V once CMP_LO releases it (architecture
+section 5), with no check of its strength against the array. A count that
+charges 22 pF through the window in 50 half clocks delivers about 6 uA
+there, close to the 8 uA that the switch sinks at 0.41 V. A low-range count
+that converts near the specified 12% at -15 dBm would be stronger than that,
+so the search would score it worst in its first trial.
+
+State: open. The case stays in the bench as a listed miss. The extracted
+array's low range is too weak for this to show in the lock runs (entry 37).
+The switch needs sizing against the strongest count at the top of the
+low range's power, with the undershoot bound kept, in the next rectifier
+round; the lock_low bench with a working low range is the test.

@@ -145,7 +145,7 @@ Figure                                   tt               ss_cold          ff_ho
 =======================================  ===============  ===============  ===============
 high range, one stage, 0 dBm: model PCE  27.59%           25.69%           20.03%
 same, pce_high on the array              29.52%           25.93%           21.15%
-high range, one stage: model score       72 half clocks   52 half clocks   118 half clocks
+high range, one stage: model score       56 half clocks   40 half clocks   87 half clocks 
 same, lock_high on the array             74 half clocks   59 half clocks   108 half clocks
 low range, four stages, -15 dBm: model   5.09%            3.06%            7.09%
 same, pce_low on the array               3.34%            0.6%, unsettled  7.77%
@@ -155,8 +155,13 @@ jitter estimate from .noise              7.6 ns           9.9 ns           9.9 n
 =======================================  ===============  ===============  ===============
 
 The model picks one stage in the high range at every corner, with odds of
-a wrong lock of 0 at tt and ss_cold and 0.10 at ff_hot, where its trial
-lasts 118 of the 128 half clocks allowed.
+a wrong lock of 0 in 2000 draws at each corner. Its window for one stage is
+about three quarters of the array's (56 against 74 half clocks at tt). The
+window lies below both held points of the high-range fit (0.74 V and 1.23 V
+at tt), so the model's current inside it is an extrapolation. The model scores and odds above
+were computed from the fit file after the window was set to the divider
+ratios as built, 0.98 and 0.9; the other figures of the table come from
+the bench runs.
 
 6. Limits of the fit
 ====================

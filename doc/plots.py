@@ -76,7 +76,7 @@ def charge_plot(fit, path):
         axis.bar([p + 0.2 for p in positions], [ARRAY_SCORES[name][c] for c in counts], 0.4,
                  label="extracted array")
         axis.axhline(model.WORST_SCORE, color="k", linewidth=0.8, linestyle="--")
-        axis.set_xticks(list(positions), [f"{c} stages" for c in counts])
+        axis.set_xticks(list(positions), [f"{c} stage" + ("s" if c > 1 else "") for c in counts])
         axis.set_ylabel("window time (half clocks)")
         axis.set_title(f"{name} range, {settings['dbm']:g} dBm, {settings['c_store'] * 1e12:g} pF")
         axis.set_ylim(0, 140)
