@@ -841,6 +841,14 @@ high range's 0.444 V to 0.667 V; the texts are corrected. On the extracted
 array counts 6 to 4 settle V_RF at 0.34 V to 0.46 V, so a low-range trial
 either never reaches CMP_LO or never reaches CMP_HI, and scores worst.
 
+The CI run of commit 0a3b8d0, with this cut and with the model, logic and
+flow benches and two more faults added, ended with exit 0 and SIGNOFF OPEN
+on both configurations after 153 minutes. The machine was slower than that
+of the landing CI: sense at tt took 22.3 minutes against 15.6, and the lock
+runs 49 to 63 minutes against 37 to 54. From the two speeds, the same tree
+would need roughly 110 minutes on the earlier machine, an estimate that no
+run has checked.
+
 State: open. The budget needs the low range's trials to cross their window,
 which needs the 0.25 pF less on RF of entry 37, part of the next rectifier
 round (DR-15).

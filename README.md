@@ -200,27 +200,33 @@ state of the PCE and lock benches is written by `make start-state`.
 
 Each bench's run time at one corner is given below, with one ngspice thread
 per run. The times are the wall times of the run folders in the CI run of
-section 2, with eight runs sharing eight cores, so each is close to the
-run's CPU time on a loaded machine. Alone on the machine a run takes about
-two thirds of that.
+commit 0a3b8d0 (`.ci/run` on a clean clone with an empty HOME and CI=true,
+from 18:39 to 21:12 UTC on 2026-12-21, exit 0, 153 minutes), with eight runs
+sharing eight cores, so each is close to the run's CPU time on a loaded
+machine. That machine ran the same benches about 1.4 to 1.7 times slower
+than the machine of the CI run of section 2 (sense at tt 22.3 minutes
+against 15.6).
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| lock_low | tt, ss_cold, ff_hot | 46 min, 43 min, 37 min (whole circuit 38, 35, 29; then three 900 ns PCE runs) |
-| lock_low | tt, mismatch samples 1 and 2 | 49 min, 50 min |
-| lock_high | tt, ss_cold, ff_hot | 52 min, 44 min, 54 min (whole circuit 43, 36, 44) |
-| sense | tt, ss_cold, ff_hot | 15.6 min, 15.4 min, 15.2 min (5.1 us at 40 ps); sense_m20 is the same deck at -20 dBm, tt |
-| pce_low | tt, ss_cold, ff_hot | 10.4 min, 8.6 min (stopped unsettled), 10.9 min (three counts and the schematic's input) |
-| pce_high | tt, ss_cold, ff_hot | 12.2 min, 11.3 min, 12.3 min |
-| leak | ff_hot | 0.8 min (six counts) |
-| array_leak, DRC, LVS and extraction of the array | ff_hot | 58 s, 46 s, 55 s, 54 s (signoff's own times) |
-| vmax | tt | 6.0 min alone at 60 ps (sim; 8.4 min at 40 ps) |
-| bias_start, comp, divider, limit, vmax_track | tt | 7 s, 13 s, 21 s, under 1 min, 15 s (earlier) |
-| novdd, clkstop | tt | 272 s, 59 s (earlier) |
-| logic_reset | no corner | 3 s (Icarus, compile and run) |
-| logic_bench | no corner | 9 s (cocotb on Icarus, 285 checks; sim) |
-| flow | none | 7.2 min wall and 9.0 CPU-min on two cores for the flow, 6 s to read its results (sim, on a loaded machine) |
-| model | tt, ss_cold, ff_hot | 317 s, 326 s, 312 s of CPU (sim) |
+| lock_low | tt, ss_cold, ff_hot | 57 min, 54 min, 49 min (whole circuit, then three 900 ns PCE runs at 60 ps) |
+| lock_low | tt, mismatch samples 1 to 5 | 57, 54, 56, 51 and 49 min |
+| lock_high | tt, ss_cold, ff_hot | 63 min, 55 min, 63 min |
+| lock_high | tt, mismatch samples 1 to 5 | 53, 56, 56, 51 and 51 min |
+| sense | tt, ss_cold, ff_hot | 22.3 min, 22.8 min, 22.1 min (5.1 us at 40 ps) |
+| sense_m20 | tt | 13.1 min (the same deck at -20 dBm, run at the end with fewer runs sharing) |
+| pce_low | tt, ss_cold, ff_hot | 16.8 min, 14.4 min (stopped unsettled), 17.9 min (three counts and the schematic's input) |
+| pce_high | tt, ss_cold, ff_hot | 19.3 min, 18.9 min, 21.4 min |
+| leak | ff_hot | 1.6 min (six counts) |
+| array_leak, DRC, LVS and extraction of the array | ff_hot | 80 s, 62 s, 77 s, 76 s (signoff's own times) |
+| vmax | tt, ss_cold, ff_hot | 8.7 min, 11.1 min, 9.6 min (60 ps) |
+| novdd | tt, ss_cold, ff_hot | 6.9 min, 6.8 min, 6.5 min |
+| clkstop | each corner | 1.0 min |
+| model | tt, ss_cold, ff_hot | 3.8 min, 3.3 min, 3.3 min |
+| flow | no corner | 4.4 min (the flow on two cores, then its reading) |
+| bias_start, comp, divider, limit, vmax_track | each corner | 0.4 min or less |
+| logic_bench, logic_reset | no corner | 6 s and 3 s |
+| planted faults | | 276 s in all, after the spec check |
 
 The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
 lock runs ended 37 to 54 minutes after they started, and the last eight would
@@ -230,9 +236,10 @@ array's configuration now runs beside the whole IP's, and the landing CI of
 commit 6d2ac22, with that change, passed in 6727 s (112 minutes). Since then
 the lock benches' PCE runs after LOCK use 60 ps (about 50 CPU-minutes less
 over the sixteen lock runs), and the model, logic and flow benches and two
-faults were added (about 45 CPU-minutes, section 4's table). The budget of
-80 minutes for this stage of the work is not met
-(ci_budget in `signoff/pending`). The earlier CI runs took 99, 83 and 73
+faults were added (about 45 CPU-minutes, the table above). The budget of
+80 minutes for this stage of the work is not met, and on the slower machine
+of the CI run of commit 0a3b8d0 the whole run took 153 minutes, over the
+120-minute limit (ci_budget in `signoff/pending`). The earlier CI runs took 99, 83 and 73
 minutes on eight cores. The start state (`make start-state`) is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
