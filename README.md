@@ -59,10 +59,10 @@ started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SI
 | control_current | at most 1.5 uA, tt | 1.25 uA | met |
 | bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | met earlier |
 | limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
-| model_agreement | at most 3 pp | sim 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
-| logic_bench | 0 failures | sim 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
-| logic_reset | 0 unknown outputs | sim 0 | met |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | signoff sim of the flow bench on this tree: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
+| model_agreement | at most 3 pp | model against the extracted array, CI run of 0a3b8d0 and sim alike: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
+| logic_bench | 0 failures | RTL around the model, CI run of 0a3b8d0: 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
+| logic_reset | 0 unknown outputs | RTL, CI run of 0a3b8d0: 0 | met |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | routed logic, CI run of 0a3b8d0 and signoff sim alike: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
 | pce_high_stretch (stretch) | at least 35%, tt | 29.52% | not met |
 | sensitivity_stretch (stretch) | at least 0 nA, tt | sim -88.8 nA at -20 dBm (settle gap 0.38 nA) | not met |
 
