@@ -28,11 +28,19 @@ from bayrex.measure import MeasureError  # noqa: E402
 F_RF = 900e6
 
 # ---------------------------------------------------------------- ranges
+# step_ps is the pce bench's time step (trapezoidal integration), the
+# coarsest that moves each count's PCE by less than the 0.2-point settling
+# bound against 20 ps. A coarse trapezoidal step detunes the series match:
+# at 100 ps the low range's four stages read 3.126% against 3.479%, and the
+# high range's counts 3 and 2 read 0.38 and 0.42 points low. At 60 ps every
+# count moved by 0.14 points or less (design failures, entries 42 and 44).
 RANGES = {
     "low": dict(counts=(6, 5, 4), dbm=-15, load=200e3, c_store=22e-12, c_pce=2e-12,
-                match="rf_low.inc", guess={6: 0.68, 5: 0.72, 4: 0.75}, range_pin=0),
+                match="rf_low.inc", guess={6: 0.68, 5: 0.72, 4: 0.75}, range_pin=0,
+                step_ps=40),
     "high": dict(counts=(3, 2, 1), dbm=0, load=5.1e3, c_store=1e-9, c_pce=20e-12,
-                 match="rf_high.inc", guess={3: 0.75, 2: 0.85, 1: 1.13}, range_pin=1),
+                 match="rf_high.inc", guess={3: 0.75, 2: 0.85, 1: 1.13}, range_pin=1,
+                 step_ps=60),
 }
 
 # The windows start after 0.7 us: at 0 dBm V_RF dips by about 0.1 V between
@@ -45,8 +53,9 @@ WINDOW_CYCLES = 200
 SINGLE_NS = 900
 # windows that agree this closely (points) count as settled, with their spread as the gap
 FLAT_PP = 0.02
-# 40 ps moved the high range's single-window PCE at tt by -0.11, -0.03 and
-# +0.03 points (counts 3, 2, 1) against 20 ps, and C_in by 0.3%, in half the time
+# Step of the model bench's runs and of the start state: 40 ps moved the high
+# range's single-window PCE at tt by -0.11, -0.03 and +0.03 points (counts 3,
+# 2, 1) against 20 ps, and C_in by 0.3%, in half the time
 STEP_PS = 40
 
 
@@ -290,7 +299,9 @@ def best_settled(results):
     return best
 
 
-def pce_sweep(name, settings, vdd, windows=3, step_ps=STEP_PS):
+def pce_sweep(name, settings, vdd, windows=3, step_ps=None):
+    """PCE at each of the range's counts, at the range's step unless step_ps is given."""
+    step_ps = settings["step_ps"] if step_ps is None else step_ps
     results = {}
     for count in settings["counts"]:
         result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows, step_ps=step_ps)
@@ -314,7 +325,8 @@ def pce_sweep(name, settings, vdd, windows=3, step_ps=STEP_PS):
 
 def schematic_input(settings, count, vdd):
     """R_in and C_in of the array's schematic at the best count, one window."""
-    result = pce_at(settings, count, vdd, f"schematic{count}", windows=1, array=SCHEMATIC_NAME)
+    result = pce_at(settings, count, vdd, f"schematic{count}", windows=1, array=SCHEMATIC_NAME,
+                    step_ps=settings["step_ps"])
     print(f"rin_schematic_kohm = {result['rin'] / 1e3:.3f}")
     print(f"cin_schematic_pf = {result['cin'] * 1e12:.4f}")
 

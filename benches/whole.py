@@ -33,11 +33,15 @@ OUTPUTS = (["parkb6", "parkb5", "parkb4", "parkb3", "parkb2",
 CLOCK_NS = 31.25
 EN_RISE_NS = 200
 WORST_SCORE = 128
-# Against 40 ps at tt, 60 ps locked the same codes with the same timeouts,
-# moved LOCK in the low range by 0.07 us and a count's window by four half
-# clocks in the high range, and charged a slow count 15% more slowly, in 0.7
-# of the time.
-WHOLE_STEP_PS = 60
+# Time steps of the whole-circuit run by range, with trapezoidal integration.
+# Gear integration at 60 ps damped the RF and the matches: against
+# trapezoidal steps of 20 ps, one 900 ns window read 32% to 42% low at counts
+# 4 to 6 and 6.6% to 15% low at counts 1 to 3. Trapezoidal steps of 60 ps in
+# the low range read 2.2% to 7.1% low, and of 100 ps in the high range 0% to
+# 7.4% low (count 1: 29.398% against 29.390%; count 3: 4.809% against
+# 5.192%), the latter in 0.64 of the CPU time of Gear at 60 ps. At 80 ps the
+# low range read up to 13.5% low (design failures, entry 44).
+WHOLE_STEP_PS = {"low": 60, "high": 100}
 # The PCE runs after LOCK: against 20 ps at tt, 60 ps moved each count's
 # single-window PCE by 0.14 points or less, inside the 0.2-point settling bound.
 SWEEP_STEP_PS = 60
@@ -136,7 +140,7 @@ def start_nodeset(v_rf):
     return ".nodeset " + " ".join(nodes)
 
 
-def lock_deck(settings, vdd, v_start, stop_us):
+def lock_deck(settings, vdd, v_start, stop_us, step_ps):
     range_level = vdd if settings["range_pin"] else 0
     lines = [
         f".param rf_dbm = {settings['dbm']}",
@@ -159,15 +163,15 @@ def lock_deck(settings, vdd, v_start, stop_us):
         "* XSPICE devices cut trtol to 1 by default; 7 is the analog default and",
         "* halves the run, while breakpoints still mark every digital event",
         "option xtrtol=7",
-        "* Gear integration rides through the tap and park switching between trials",
-        "option method=gear",
+        "* trapezoidal integration keeps the RF amplitude that Gear damps",
+        "option method=trap",
         "* The first trial's switching stopped the extracted array's runs with a",
         "* collapsed time step at an output bridge; 1 Tohm from every node to",
         "* ground (1 pA at 1 V) carries them through",
         "option rshunt=1e12",
         f"save v(lock_late) {written}",
         "stop when v(lock_late) > 0.9",
-        f"tran {WHOLE_STEP_PS}p {stop_us}u 0 {WHOLE_STEP_PS}p",
+        f"tran {step_ps}p {stop_us}u 0 {step_ps}p",
         f"wrdata whole.txt {written}",
         ".endc",
     ]
@@ -293,7 +297,7 @@ def lock_bench(range_name):
     # Storage node starts above the window at tt and ff_hot and below it at ss_cold.
     v_start = 0.2 if corner.startswith("ss") else 1.0
     print(f"vstart_v = {v_start}")
-    folder, log = run_whole("whole", lock_deck(settings, vdd, v_start, 30))
+    folder, log = run_whole("whole", lock_deck(settings, vdd, v_start, 30, WHOLE_STEP_PS[range_name]))
     code = reduce_whole(folder / "whole.txt", log, vdd, settings["counts"])
     results, best = pce_sweep("pce", settings, vdd, windows=1, step_ps=SWEEP_STEP_PS)
     if code not in results:

@@ -879,3 +879,51 @@ array's low range is too weak for this to show in the lock runs (entry 37).
 The switch needs sizing against the strongest count at the top of the
 low range's power, with the undershoot bound kept, in the next rectifier
 round; the lock_low bench with a working low range is the test.
+
+44. Gear integration damped the RF in the lock runs (fixed)
+===========================================================
+
+The lock deck ran with Gear integration at 60 ps, chosen to ride through the
+tap and park switching, while the pce benches ran trapezoidal. The lock
+benches' PCE decks of the CI run of commit 0a3b8d0 (extracted array, tt,
+one 900 ns window) were run again by hand with each method and step, and
+showed how far Gear at 60 ps damped the RF and detuned the series matches.
+Against trapezoidal steps of 20 ps (the reference):
+
+* low range, counts 6, 5 and 4: 20 ps read 1.939%, 2.761% and 3.479%;
+  Gear at 60 ps 1.132%, 1.733% and 2.378% (42%, 37% and 32% low, V_RF at
+  count 4 0.391 V against 0.468 V); trapezoidal at 60 ps 1.802%, 2.628% and
+  3.404% (entry 42); trapezoidal at 80 ps 1.677%, 2.491% and 3.304% (up to
+  13.5% low); trapezoidal at 100 ps 3.126% at count 4.
+* high range, counts 3, 2 and 1: 20 ps read 5.192%, 9.597% and 29.390%;
+  Gear at 60 ps 4.391%, 8.350% and 27.444% (15%, 13% and 6.6% low);
+  trapezoidal at 100 ps 4.809%, 9.176% and 29.398% (7.4%, 4.4% and 0% low).
+* A coarse trapezoidal step shifts the resonance of a series match. The
+  low range's match has a Q near 20, so it loses more there.
+
+Cause: Gear's numerical damping of a 900 MHz signal at 18 steps a cycle.
+The whole-circuit runs therefore charged V_RF 7% to 42% more slowly than
+the circuit does. The lock figures of earlier runs, and the gap between the
+lock runs' V_RF and the pce benches' (entry 37), carry this error.
+
+Fix taken: the lock deck runs trapezoidal at 60 ps in the low range and at
+100 ps in the high range, where every count reads within 7.5% of 20 ps,
+against 6.6% to 42% low with Gear at 60 ps. Alone on the machine, 1 us of
+the lock deck at tt took 66.9 s with Gear at 60 ps, 65.6 s trapezoidal at
+60 ps, 52.3 s at 80 ps and 42.8 s at 100 ps, with 3.2 to 3.4 Newton
+iterations a step in each, so the high range's runs take about 0.64 of
+their time and the low range's about the same. The PCE runs after LOCK stay
+at 60 ps, and the pce_high bench moves from 40 ps to 60 ps, where every
+count moved by 0.14 points or less against 20 ps; at 100 ps counts 3 and 2
+read 0.38 and 0.42 points low, over the 0.2-point bound. The pce_low bench
+stays at 40 ps.
+
+The tap and park switching ran through with the trapezoidal deck:
+
+* By hand on the same CI run's lock decks, with the method and step
+  replaced (100 ps, tt and ff_hot, both ranges): count 1's window took 70
+  half clocks at tt, as Gear did at 40 ps, against 74 with Gear at 60 ps,
+  and 102 at ff_hot against 108. The low range's trials still all time out.
+* Through `signoff sim` on the extracted array, high range at 100 ps: code 1
+  at ss_cold (window 54 half clocks) and in all five mismatch samples at tt
+  (windows 63 to 75 half clocks), with a PCE ratio of 1.

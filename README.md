@@ -243,15 +243,16 @@ of the CI run of commit 0a3b8d0 the whole run took 153 minutes, over the
 minutes on eight cores. The start state (`make start-state`) is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
-ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. The PCE runs of
-the pce benches use 40 ps, which moved the single-window PCE at tt by
-0.11 points or less against 20 ps, under the 0.2-point settling bound, and
-those of the lock benches 60 ps, which moved it by 0.14 points or less
-(design failures, entry 42).
-The lock deck uses 60 ps and the vmax bench 60 ps. Against 40 ps at tt the
-lock runs locked the same codes with the same timeouts, LOCK moved by
-0.07 us in the low range and 0.84 us in the high range, and limiter_peak
-moved by 1.2 mV (design failures, entry 41).
+ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. Every RF bench
+integrates trapezoidally. The pce_low bench uses 40 ps, which moved the
+single-window PCE at tt by 0.11 points or less against 20 ps, under the
+0.2-point settling bound, and the pce_high bench and the lock benches' PCE
+runs 60 ps, which moved it by 0.14 points or less (design failures,
+entries 42 and 44). The lock deck uses 60 ps in the low range and 100 ps in
+the high range, where every count's PCE window reads within 7.5% of 20 ps;
+it ran with Gear integration at 60 ps before, which read 6.6% to 42% low
+(design failures, entry 44). The vmax bench uses 60 ps, which moved
+limiter_peak by 1.2 mV against 40 ps at tt (design failures, entry 41).
 
 ## 5. Repository
 
