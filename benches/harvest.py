@@ -33,11 +33,12 @@ F_RF = 900e6
 # bound against 20 ps. A coarse trapezoidal step detunes the series match:
 # at 100 ps the low range's four stages read 3.126% against 3.479%, and the
 # high range's counts 3 and 2 read 0.38 and 0.42 points low. At 60 ps every
-# count moved by 0.14 points or less (design failures, entries 42 and 44).
+# count of either range moved by 0.14 points or less (design failures,
+# entries 42 and 44).
 RANGES = {
     "low": dict(counts=(6, 5, 4), dbm=-15, load=200e3, c_store=22e-12, c_pce=2e-12,
                 match="rf_low.inc", guess={6: 0.68, 5: 0.72, 4: 0.75}, range_pin=0,
-                step_ps=40),
+                step_ps=60),
     "high": dict(counts=(3, 2, 1), dbm=0, load=5.1e3, c_store=1e-9, c_pce=20e-12,
                  match="rf_high.inc", guess={3: 0.75, 2: 0.85, 1: 1.13}, range_pin=1,
                  step_ps=60),

@@ -353,6 +353,18 @@ DR-15 names stay pending until the whole specification is built.
        C_in of the extracted array at tt. In the high range a sweep found
        0.1 pF of shunt capacitance no better than none.
      - pce_low and pce_high (pin_pct) at every corner; vmax (limiter_peak)
+   * - DR-21
+     - The lock deck integrated with Gear at 60 ps, which damps a 900 MHz
+       signal: against trapezoidal steps of 20 ps its PCE windows read 32%
+       to 42% low in the low range and 6.6% to 15% low in the high range,
+       so the whole-circuit runs charged V_RF too slowly and every trial's
+       score was judged on a weaker array than the circuit.
+     - serious
+     - The lock deck integrates trapezoidally at 80 ps in the low range
+       (5.0% to 13.5% low) and 100 ps in the high range (0% to 7.4% low),
+       in 0.78 and 0.64 of the CPU time; the pce benches run at 60 ps, where
+       every count moves by 0.14 points or less (design failures, entry 44).
+     - lock_low and lock_high at every corner and in the mismatch samples
 
 4. Review of a shorter recharge limit
 =====================================

@@ -906,24 +906,30 @@ The whole-circuit runs therefore charged V_RF 7% to 42% more slowly than
 the circuit does. The lock figures of earlier runs, and the gap between the
 lock runs' V_RF and the pce benches' (entry 37), carry this error.
 
-Fix taken: the lock deck runs trapezoidal at 60 ps in the low range and at
-100 ps in the high range, where every count reads within 7.5% of 20 ps,
-against 6.6% to 42% low with Gear at 60 ps. Alone on the machine, 1 us of
-the lock deck at tt took 66.9 s with Gear at 60 ps, 65.6 s trapezoidal at
-60 ps, 52.3 s at 80 ps and 42.8 s at 100 ps, with 3.2 to 3.4 Newton
-iterations a step in each, so the high range's runs take about 0.64 of
-their time and the low range's about the same. The PCE runs after LOCK stay
-at 60 ps, and the pce_high bench moves from 40 ps to 60 ps, where every
-count moved by 0.14 points or less against 20 ps; at 100 ps counts 3 and 2
-read 0.38 and 0.42 points low, over the 0.2-point bound. The pce_low bench
-stays at 40 ps.
+Fix taken: the lock deck runs trapezoidal at 80 ps in the low range and at
+100 ps in the high range. There every count reads 5.0% to 13.5% low in the
+low range and 0% to 7.4% low in the high range, against 32% to 42% and 6.6%
+to 15% with Gear at 60 ps. Alone on the machine, 1 us of the lock deck at tt
+took 66.9 s with Gear at 60 ps, 65.6 s trapezoidal at 60 ps, 52.3 s at
+80 ps and 42.8 s at 100 ps, with 3.2 to 3.4 Newton iterations a step in
+each. The whole-circuit run sets only the locked code; the PCE ratio comes
+from the PCE runs after LOCK, which stay at 60 ps. The pce benches move from
+40 ps to 60 ps, where every count of either range moved by 0.14 points or
+less against 20 ps; at 100 ps the low range's count 4 read 0.35 points low
+and the high range's counts 3 and 2 0.38 and 0.42 points low, over the
+0.2-point bound. Trapezoidal at 60 ps in the low range (2.2% to 7.1% low)
+was tried in a CI run of commit 067ac2b and stopped after 20 minutes: it
+costs as much as Gear at 60 ps, and from the times of that run's benches
+the whole run would have taken about 105 minutes, an estimate.
 
 The tap and park switching ran through with the trapezoidal deck:
 
 * By hand on the same CI run's lock decks, with the method and step
-  replaced (100 ps, tt and ff_hot, both ranges): count 1's window took 70
-  half clocks at tt, as Gear did at 40 ps, against 74 with Gear at 60 ps,
-  and 102 at ff_hot against 108. The low range's trials still all time out.
+  replaced (100 ps, tt and ff_hot, both ranges): both ranges locked the
+  same codes with the same timeouts as Gear at 60 ps. Count 1's window took
+  70 half clocks at tt, as Gear did at 40 ps, against 74 with Gear at
+  60 ps, and 102 at ff_hot against 108. The low range's trials still all
+  time out.
 * Through `signoff sim` on the extracted array, high range at 100 ps: code 1
   at ss_cold (window 54 half clocks) and in all five mismatch samples at tt
   (windows 63 to 75 half clocks), with a PCE ratio of 1.

@@ -244,15 +244,15 @@ minutes on eight cores. The start state (`make start-state`) is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
 ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. Every RF bench
-integrates trapezoidally. The pce_low bench uses 40 ps, which moved the
-single-window PCE at tt by 0.11 points or less against 20 ps, under the
-0.2-point settling bound, and the pce_high bench and the lock benches' PCE
-runs 60 ps, which moved it by 0.14 points or less (design failures,
-entries 42 and 44). The lock deck uses 60 ps in the low range and 100 ps in
-the high range, where every count's PCE window reads within 7.5% of 20 ps;
-it ran with Gear integration at 60 ps before, which read 6.6% to 42% low
-(design failures, entry 44). The vmax bench uses 60 ps, which moved
-limiter_peak by 1.2 mV against 40 ps at tt (design failures, entry 41).
+integrates trapezoidally. The pce benches and the lock benches' PCE runs
+use 60 ps, which moved each count's single-window PCE at tt by 0.14 points
+or less against 20 ps, under the 0.2-point settling bound (design failures,
+entries 42 and 44). The lock deck uses 80 ps in the low range and 100 ps in
+the high range, where each count's PCE window reads 5.0% to 13.5% and 0% to
+7.4% low against 20 ps; it ran with Gear integration at 60 ps before, which
+read 6.6% to 42% low (design failures, entry 44). The vmax bench uses 60 ps,
+which moved limiter_peak by 1.2 mV against 40 ps at tt (design failures,
+entry 41).
 
 ## 5. Repository
 
