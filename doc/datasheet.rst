@@ -167,103 +167,103 @@ other blocks as schematics), the schematic or the model, and which run made it.
      - low range, six stages, -17 dBm, V_RF held at 1.0 V
      - at least 10 nA
      - -120.6 nA at ss_cold, -78.7 nA at tt (extrapolated, still falling), 902 nA at ff_hot
-     - extracted, A
+     - extracted, D
      - missed
    * - pce_low
      - low range, -15 dBm into 200 kohm and 22 pF, best count
      - at least 12%
-     - 3.34% at tt and 7.77% at ff_hot (four stages); not settled at ss_cold (0.58%)
-     - extracted, A
+     - 3.29% at tt and 7.72% at ff_hot (four stages); not settled at ss_cold (four stages' last window 0.55%)
+     - extracted, D
      - missed
    * - pce_high
      - high range, 0 dBm into 5.1 kohm and 1 nF, best count
      - at least 25%
-     - 21.15% at ff_hot, 25.93% at ss_cold, 29.52% at tt (one stage)
-     - extracted, A
+     - 21.10% at ff_hot, 25.91% at ss_cold, 29.56% at tt (one stage)
+     - extracted, D
      - missed at ff_hot
    * - leakage
      - RF off, V_RF held at 1.2 V, ff_hot
      - at most 100 nA
      - 2770 nA (count 1); array alone 3055 nA
-     - extracted, A
+     - extracted, D
      - missed
    * - lock_low
      - whole circuit with logic, -15 dBm
      - ratio at least 0.90
-     - 0.249 at ss_cold, 0.546 at tt, 0.720 at ff_hot; count 6 locked with every trial scored worst
-     - extracted, A
+     - 0.238 at ss_cold, 0.529 at tt, 0.708 at ff_hot; count 6 locked with every trial scored worst
+     - extracted, D
      - missed
    * - lock_high
      - whole circuit with logic, 0 dBm
      - ratio at least 0.90
-     - 1.000 at every corner, count 1 (74 half clocks at tt)
-     - extracted, A
+     - 1.000 at every corner, count 1 (70 half clocks at tt)
+     - extracted, D
      - met
    * - lock_low_mismatch
      - as lock_low, five mismatch samples at tt
      - ratio at least 0.90
-     - 0.554 and 0.564 in samples 1 and 2; samples 3 to 5 not read
-     - extracted, A
+     - 0.519 to 0.546, count 6 locked blind in every sample
+     - extracted, D
      - missed
    * - lock_high_mismatch
      - as lock_high, five mismatch samples at tt
      - ratio at least 0.90
-     - 1.0 in all five on the schematic before the array was drawn
-     - schematic, earlier
-     - met earlier
+     - 1.000 in every sample, count 1 (63 to 75 half clocks)
+     - extracted, D
+     - met
    * - search_time
      - EN to LOCK, low range, tt
      - at most 20 us
-     - 15.08 us
-     - extracted, A
+     - 15.74 us
+     - extracted, D
      - met
    * - control_current
      - VDD and VREF during a search, tt
      - at most 1.5 uA
-     - 1.25 uA
-     - extracted, A
+     - 1.27 uA
+     - extracted, D
      - met
    * - bias_startup
      - bias loaded by both comparators
      - at most 2 us
      - 0.80 us at ss_cold
-     - schematic, earlier
+     - schematic, D
      - met
    * - limiter_peak
      - high range, 0 dBm, EN low, only C_store
      - at most 1.98 V
-     - 1.730 V at ss_cold, 1.729 V at tt, 1.703 V at ff_hot
-     - extracted, B
+     - 1.728 V at ss_cold, 1.728 V at tt, 1.702 V at ff_hot
+     - extracted, D
      - met
    * - model_agreement
      - model against the array, -10 dBm, low range
      - at most 3 points
      - 0.98 points at tt, 0.36 at ss_cold, 2.25 at ff_hot (single window, not shown settled)
-     - model and extracted, C
+     - model and extracted, D
      - met
    * - logic_bench
      - cocotb bench around the model
      - 0 failures
      - 0 failures in 285 checks; the two checks of the low-range tie case are a listed miss (section 6)
-     - RTL, C
+     - RTL, D
      - met
    * - logic_reset
      - Icarus, EN low with the clock running and stopped
      - 0 unknown outputs
      - 0
-     - RTL, C
+     - RTL, D
      - met
    * - flow_setup, flow_hold
      - sky130_fd_sc_hd, 32 MHz, slow and fast corners, 5% derate
      - slack at least 0 ns
      - setup 1.419 ns (slow), hold 0.101 ns (fast)
-     - routed, C
+     - routed, D
      - met
    * - flow_route
      - detailed routing
      - 0 violations
      - 0
-     - routed, C
+     - routed, D
      - met
 
 The runs named in the table are these.
@@ -274,17 +274,19 @@ The runs named in the table are these.
 
    * - Run
      - What ran
+   * - D
+     - ``.ci/run`` on a clean clone of commit 7e55063, 2026-12-22 from 01:01 to
+       02:44 UTC, exit 0 in 103 minutes; SIGNOFF OPEN on both configurations,
+       every open item in the pending list; lock deck trapezoidal at 80 ps (low
+       range) and 100 ps (high range), PCE runs at 60 ps
    * - A
      - ``.ci/run`` on a clean clone of commit 9fe7df7, started 2026-12-21 13:13 UTC
        and stopped 90 minutes in, after every bench but eight lock runs and the
-       short benches had given its figures; lock deck at 60 ps, PCE runs at 40 ps
-   * - B
-     - ``signoff sim`` of one bench at each corner on the tree of run A, before the
-       lock deck's 60 ps step
+       short benches had given its figures; lock deck Gear at 60 ps, PCE runs at
+       40 ps
    * - C
-     - ``signoff sim`` of one bench at one corner on the tree of this datasheet
-   * - earlier
-     - runs on the schematic of the array before it was drawn; the block is unchanged
+     - ``signoff sim`` of one bench at one corner on the tree of commit 0a3b8d0,
+       whose model, logic and flow benches are those of run D
 
 The lock rows are judged on the extracted array, which the specification
 allows on the schematic. On the drawn array the low range settles V_RF near

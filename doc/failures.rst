@@ -933,3 +933,14 @@ The tap and park switching ran through with the trapezoidal deck:
 * Through `signoff sim` on the extracted array, high range at 100 ps: code 1
   at ss_cold (window 54 half clocks) and in all five mismatch samples at tt
   (windows 63 to 75 half clocks), with a PCE ratio of 1.
+* In the CI run of commit 7e55063 (low range 80 ps, high range 100 ps),
+  all sixteen lock runs ran through. The low range locked count 6 with
+  every trial timed out at every corner and in every sample (ratio 0.238
+  to 0.708), as with Gear; LOCK came 15.74 us after EN at tt against
+  15.08 us. The high range locked count 1 on its own trial everywhere
+  (ratio 1). The lock runs took 25 to 40 minutes each with eight runs
+  sharing the machine, and the whole CI run 103 minutes.
+
+State: fixed for accuracy. The CI run stays over the 80-minute budget of
+the drawn array's stage (entries 41 and 42): the lock runs still last as
+long as the trials' limits allow.

@@ -40,31 +40,35 @@ The table below holds every row of the specification. A row marked pending
 stands in `signoff/pending` with its reason. Every figure is from the
 extracted array (the drawn core, simulated from Magic's extraction with its
 sinks joined and fingers merged) and the schematics of the other blocks,
-unless it says otherwise. The figures come from the CI run named below,
-`.ci/run` on a clean clone of commit 9fe7df7 with an empty HOME and CI=true,
-started on 2026-12-21 at 13:13 UTC, which had passed the unit tests and ended SIGNOFF OPEN on `signoff/bayrex_array.toml` (DRC, LVS, extraction and the layout fault passed, array_leakage open) and was stopped at 14:43 UTC, 90 minutes in, in the spec check of `signoff/bayrex.toml`, when every bench but eight lock runs and the short benches had given its figures (section 4). Rows marked sim come from `signoff sim` runs of one bench at one corner on the tree before the 60 ps lock step, and rows marked earlier from runs on the schematic of the array before it was drawn.
+unless it says otherwise. The figures come from the CI run of commit
+7e55063: `.ci/run` on a clean clone with an empty HOME and CI=true, from
+01:01 to 02:44 UTC on 2026-12-22, exit 0 in 103 minutes, with 105 unit
+tests passed, SIGNOFF OPEN on `signoff/bayrex_array.toml` (DRC, LVS,
+extraction and the layout fault passed, array_leakage open) and SIGNOFF
+OPEN on `signoff/bayrex.toml` (spec 26 of 41 items passed, every open item
+in `signoff/pending`; faults 3 of 4 caught).
 
 | Row | Limit | Figure (worst corner; tt) | State |
 |---|---|---|---|
 | sensitivity | at least 10 nA | -120.6 nA extrapolated at ss_cold (windows +26, -12, -40 nA) and -78.7 nA at tt (+332, +77, -20 nA), both still falling; 902 nA at ff_hot | pending |
-| pce_low | at least 12% | ss_cold not settled (four stages' windows 0.603%, 0.591%, 0.581%); 3.34% at tt, 7.77% at ff_hot, four stages | pending |
-| pce_high | at least 25% | 21.15% (ff_hot, one stage); 29.52% at tt, 25.93% at ss_cold | pending |
+| pce_low | at least 12% | ss_cold not settled (five stages' windows 0.301%, 0.290%, 0.280%; four stages' last window 0.549%); 3.29% at tt, 7.72% at ff_hot, four stages | pending |
+| pce_high | at least 25% | 21.10% (ff_hot, one stage); 29.56% at tt, 25.91% at ss_cold | pending |
 | leakage | at most 100 nA, ff_hot | 2770 nA (count 1) | pending |
 | array_leakage | at most 100 nA, ff_hot | 3055 nA (count 1), array alone | pending |
-| lock_low | ratio at least 0.90 | 0.249 (ss_cold); 0.546 at tt, 0.720 at ff_hot; count 6 locked blind at every corner, every trial timed out | pending |
-| lock_high | ratio at least 0.90 | 1.000 at every corner, count 1 locked on its own trial (74 half clocks at tt, 59 at ss_cold, 108 at ff_hot) | met |
-| lock_low_mismatch | ratio at least 0.90, 5 samples | 0.554 and 0.564 in samples 1 and 2, count 6 locked blind as at tt; samples 3 to 5 not read | pending |
-| lock_high_mismatch | ratio at least 0.90, 5 samples | not read; earlier 1.0 in all five | met earlier |
-| search_time | at most 20 us, tt | 15.08 us | met |
-| control_current | at most 1.5 uA, tt | 1.25 uA | met |
-| bias_startup | at most 2 us | earlier 0.80 us (ss_cold); the bias is unchanged | met earlier |
-| limiter_peak | at most 1.98 V | sim 1.730 V (ss_cold), 1.729 V at tt, 1.703 V at ff_hot, 40 ps; 1.728 V at tt, 60 ps | met |
-| model_agreement | at most 3 pp | model against the extracted array, CI run of 0a3b8d0 and sim alike: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
-| logic_bench | 0 failures | RTL around the model, CI run of 0a3b8d0: 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
-| logic_reset | 0 unknown outputs | RTL, CI run of 0a3b8d0: 0 | met |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | routed logic, CI run of 0a3b8d0 and signoff sim alike: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
-| pce_high_stretch (stretch) | at least 35%, tt | 29.52% | not met |
-| sensitivity_stretch (stretch) | at least 0 nA, tt | sim -88.8 nA at -20 dBm (settle gap 0.38 nA) | not met |
+| lock_low | ratio at least 0.90 | 0.238 (ss_cold); 0.529 at tt, 0.708 at ff_hot; count 6 locked blind at every corner, every trial timed out | pending |
+| lock_high | ratio at least 0.90 | 1.000 at every corner, count 1 locked on its own trial (70 half clocks at tt, 54 at ss_cold, 102 at ff_hot) | met |
+| lock_low_mismatch | ratio at least 0.90, 5 samples | 0.519 to 0.546, count 6 locked blind in every sample | pending |
+| lock_high_mismatch | ratio at least 0.90, 5 samples | 1.000 in every sample, count 1 on its own trial (63 to 75 half clocks) | met |
+| search_time | at most 20 us, tt | 15.74 us | met |
+| control_current | at most 1.5 uA, tt | 1.27 uA | met |
+| bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us at tt | met |
+| limiter_peak | at most 1.98 V | 1.728 V (ss_cold), 1.728 V at tt, 1.702 V at ff_hot | met |
+| model_agreement | at most 3 pp | model against the extracted array: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
+| logic_bench | 0 failures | RTL around the model: 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
+| logic_reset | 0 unknown outputs | RTL: 0 | met |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | routed logic: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
+| pce_high_stretch (stretch) | at least 35%, tt | 29.56% | not met |
+| sensitivity_stretch (stretch) | at least 0 nA, tt | -88.8 nA at -20 dBm | not met |
 
 The project's own rows are given next.
 
@@ -73,27 +77,27 @@ The project's own rows are given next.
 | lock_low_timeouts, lock_high_timeouts | at most 2 trials | low 3 at every corner; high 2 at every corner | low pending, high met |
 | lock_low_informed, lock_high_informed | locked count's trial crossed | low locked blind at every corner; high crossed at every corner | low pending, high met |
 | sense_settled | gap at most 0.5 nA | 80.5 nA (ss_cold), 59.0 nA (tt), 14.0 nA (ff_hot) | pending |
-| pce_low_settled | gap at most 0.2 points | none at ss_cold; 0.097 (tt), 0.116 (ff_hot) | pending |
-| pce_high_settled | gap at most 0.2 points | 0.401 (ss_cold), 0.013 (ff_hot), 0.005 (tt) | pending |
+| pce_low_settled | gap at most 0.2 points | none at ss_cold; 0.113 (tt), 0.127 (ff_hot) | pending |
+| pce_high_settled | gap at most 0.2 points | 0.371 (ss_cold), 0.012 (ff_hot), 0.014 (tt) | pending |
 | device stress (no row yet) | at most 1.95 V | not run on this array | pending part |
-| novdd_backfeed | at most 1 uA into VDD | sim 1.45 uA (ff_hot); 0.90 uA at ss_cold | pending |
-| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | sim 1.62 V (ss_cold), 42 uV (ff_hot), 1.1 uV (ff_hot) | met |
-| clkstop_current | at most 50 nA | sim 1195 nA (ff_hot); 31 nA at tt | pending |
-| clkstop_settled | drift within 1 nA | sim 3.0 nA (ff_hot); -0.08 nA at tt | pending |
-| vmax_tracking | at most 100 mV | earlier 217 mV (ss_cold); sim 13.6 mV at tt | pending |
-| comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks; earlier figures met at every corner, and at the crossings but for three | met earlier |
+| novdd_backfeed | at most 1 uA into VDD | 1.45 uA (ff_hot); 1.06 uA at tt, 0.90 uA at ss_cold | pending |
+| clkstop_discharge_on, _off, enable_off | 1.5 V, 0.1 V, 0.1 V | 1.62 V (ss_cold), 42 uV (ff_hot), 1.1 uV (ff_hot) | met |
+| clkstop_current | at most 50 nA | 1195 nA (ff_hot); 31 nA at tt | pending |
+| clkstop_settled | drift within 1 nA | 3.0 nA (ff_hot); -0.08 nA at tt | pending |
+| vmax_tracking | at most 100 mV | 220 mV (ss_cold); 13.1 mV at tt | pending |
+| comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks, met at every corner (comparator_match 32.9 ns at ss_cold, limiter_clamp_high 1.939 V at ss_cold); at the crossings all but three met | met |
 
 The pce benches print the input of the array's schematic beside the
 extracted one, from one window ending at 900 ns at the best count, which
 is not shown settled (the single-window PCE still moved by up to 0.06
 points per 100 ns at tt). In the
 low range (four stages, -15 dBm) the schematic shows C_in = 0.32 pF and
-R_in = 15.7 kohm at tt, where the extraction shows 0.76 pF and 4.7 kohm;
-in the high range (one stage, 0 dBm) 0.26 pF and 1.61 kohm against
+R_in = 15.6 kohm at tt, where the extraction shows 0.76 pF and 4.7 kohm;
+in the high range (one stage, 0 dBm) 0.26 pF and 1.60 kohm against
 0.62 pF and 1.25 kohm. The drawn array more than doubles the capacitance
 on RF, which is why the low range lost most of its conversion when drawn
-(design failures, entry 37). The series matches pass 84.7% of the
-available power to the pin in the high range and 48.2% in the low range at
+(design failures, entry 37). The series matches pass 84.9% of the
+available power to the pin in the high range and 47.8% in the low range at
 tt (pin_pct).
 
 Five faults are planted. The logic fault (the lock flag left out of the
@@ -101,11 +105,12 @@ reset) is caught by logic_reset. The layout fault (the well ties' via left off i
 the layout script) is caught by LVS of the drawn array, and the divider
 fault (the upper section's length digits transposed) by
 divider_ratio_high. The discharge fault (the high-range switch's gate
-entered as VRF) was shown with `signoff sim` of the model bench on a
-patched copy at tt, where model_agreement read 5.250 pp (model 7.506%,
-array 2.256% at five stages) and the model's high-range discharge
-resistance rose from 0.79 kohm to 263 kohm; it was not run through
-`signoff run --only faults` or at the other corners. The fault of stage 4's park lines is not caught: the
+entered as VRF) is caught by model_agreement; with `signoff sim` of the
+model bench on a patched copy at tt, model_agreement read 5.250 pp (model
+7.506%, array 2.256% at five stages) and the model's high-range discharge
+resistance rose from 0.79 kohm to 263 kohm. In the CI run of commit 7e55063
+these four faults were caught (3 of 4 in `signoff/bayrex.toml`, 1 of 1 in
+`signoff/bayrex_array.toml`). The fault of stage 4's park lines is not caught: the
 sensitivity row it aims at is not met at every corner without it, and with
 the patch applied the array's extraction no longer matches its schematic,
 so signoff gives the row no value.
@@ -200,47 +205,47 @@ state of the PCE and lock benches is written by `make start-state`.
 
 Each bench's run time at one corner is given below, with one ngspice thread
 per run. The times are the wall times of the run folders in the CI run of
-commit 0a3b8d0 (`.ci/run` on a clean clone with an empty HOME and CI=true,
-from 18:39 to 21:12 UTC on 2026-12-21, exit 0, 153 minutes), with eight runs
+commit 7e55063 (`.ci/run` on a clean clone with an empty HOME and CI=true,
+from 01:01 to 02:44 UTC on 2026-12-22, exit 0, 103 minutes), with eight runs
 sharing eight cores, so each is close to the run's CPU time on a loaded
-machine. That machine ran the same benches about 1.4 to 1.7 times slower
-than the machine of the CI run of section 2 (sense at tt 22.3 minutes
-against 15.6).
+machine. The same benches ran about 1.2 times faster on this machine than
+in the CI run of commit 0a3b8d0 (sense at tt 15.7 minutes against 22.3)
+and at about the speed of the landing CI of commit 6d2ac22 (15.6).
 
 | Bench | Corner | Time of one run |
 |---|---|---|
-| lock_low | tt, ss_cold, ff_hot | 57 min, 54 min, 49 min (whole circuit, then three 900 ns PCE runs at 60 ps) |
-| lock_low | tt, mismatch samples 1 to 5 | 57, 54, 56, 51 and 49 min |
-| lock_high | tt, ss_cold, ff_hot | 63 min, 55 min, 63 min |
-| lock_high | tt, mismatch samples 1 to 5 | 53, 56, 56, 51 and 51 min |
-| sense | tt, ss_cold, ff_hot | 22.3 min, 22.8 min, 22.1 min (5.1 us at 40 ps) |
-| sense_m20 | tt | 13.1 min (the same deck at -20 dBm, run at the end with fewer runs sharing) |
-| pce_low | tt, ss_cold, ff_hot | 16.8 min, 14.4 min (stopped unsettled), 17.9 min (three counts and the schematic's input) |
-| pce_high | tt, ss_cold, ff_hot | 19.3 min, 18.9 min, 21.4 min |
-| leak | ff_hot | 1.6 min (six counts) |
-| array_leak, DRC, LVS and extraction of the array | ff_hot | 80 s, 62 s, 77 s, 76 s (signoff's own times) |
-| vmax | tt, ss_cold, ff_hot | 8.7 min, 11.1 min, 9.6 min (60 ps) |
-| novdd | tt, ss_cold, ff_hot | 6.9 min, 6.8 min, 6.5 min |
-| clkstop | each corner | 1.0 min |
-| model | tt, ss_cold, ff_hot | 3.8 min, 3.3 min, 3.3 min |
-| flow | no corner | 4.4 min (the flow on two cores, then its reading) |
-| bias_start, comp, divider, limit, vmax_track | each corner | 0.4 min or less |
-| logic_bench, logic_reset | no corner | 6 s and 3 s |
-| planted faults | | 276 s in all, after the spec check |
+| lock_low | tt, ss_cold, ff_hot | 36.8 min, 32.4 min, 27.6 min (whole circuit at 80 ps, then three 900 ns PCE runs at 60 ps) |
+| lock_low | tt, mismatch samples 1 to 5 | 36.6, 37.6, 36.0, 36.1 and 39.6 min |
+| lock_high | tt, ss_cold, ff_hot | 32.5 min, 25.4 min, 32.2 min (whole circuit at 100 ps, then three PCE runs at 60 ps) |
+| lock_high | tt, mismatch samples 1 to 5 | 33.0, 30.7, 33.7, 33.7 and 31.1 min |
+| sense | tt, ss_cold, ff_hot | 15.7 min, 17.6 min, 16.6 min (5.1 us at 40 ps) |
+| sense_m20 | tt | 14.5 min (the same deck at -20 dBm, the last run of the spec check) |
+| pce_low | tt, ss_cold, ff_hot | 7.9 min, 6.7 min (stopped unsettled), 8.1 min (three counts and the schematic's input, 60 ps) |
+| pce_high | tt, ss_cold, ff_hot | 11.3 min, 9.8 min, 9.3 min (60 ps) |
+| leak | ff_hot | 1.0 min (six counts) |
+| array_leak, DRC, LVS and extraction of the array | ff_hot | 31 s, 47 s, 7 s, 6 s (signoff's own times) |
+| vmax | tt, ss_cold, ff_hot | 8.9 min, 10.2 min, 10.5 min (60 ps) |
+| novdd | tt, ss_cold, ff_hot | 7.3 min, 7.2 min, 7.0 min |
+| clkstop | each corner | 1.4 min or less |
+| model | tt, ss_cold, ff_hot | 3.8 min, 3.2 min, 3.7 min |
+| flow | no corner | 4.8 min (the flow on two cores, then its reading) |
+| bias_start, comp, divider, limit, vmax_track | each corner | 0.6 min or less |
+| logic_bench, logic_reset | no corner | under 10 s each |
+| planted faults | | 314 s in all, after the spec check |
 
-The CI run of section 2 was stopped at 14:43 UTC, 90 minutes in. Its first eight
-lock runs ended 37 to 54 minutes after they started, and the last eight would
-have ended near 15:15 with the short benches still to follow, so the whole run
-would have taken about 125 minutes, over the 120-minute limit. The drawn
-array's configuration now runs beside the whole IP's, and the landing CI of
-commit 6d2ac22, with that change, passed in 6727 s (112 minutes). Since then
-the lock benches' PCE runs after LOCK use 60 ps (about 50 CPU-minutes less
-over the sixteen lock runs), and the model, logic and flow benches and two
-faults were added (about 45 CPU-minutes, the table above). The budget of
-80 minutes for this stage of the work is not met, and on the slower machine
-of the CI run of commit 0a3b8d0 the whole run took 153 minutes, over the
-120-minute limit (ci_budget in `signoff/pending`). The earlier CI runs took 99, 83 and 73
-minutes on eight cores. The start state (`make start-state`) is not part of CI.
+The whole run took 103 minutes: within the 110-minute budget of the stage
+that added the model, logic and flow, and within the 120-minute limit, but
+over the 80-minute budget that the drawn array's stage set itself, and far
+from the specification's aim of 30 minutes (ci_budget in
+`signoff/pending`). The spec check of `signoff/bayrex.toml` took 5833 s of it,
+with the sixteen lock runs about 535 of its roughly 730 CPU-minutes. The
+previous CI runs took 153 minutes (commit 0a3b8d0, a machine 1.2 to 1.7
+times slower, with the lock deck at Gear 60 ps), 112 minutes (the landing
+CI of commit 6d2ac22), and 99, 83 and 73 minutes before the drawn array.
+The lock deck's change from Gear at 60 ps to trapezoidal steps of 80 ps and
+100 ps made the lock runs more accurate and, alone on the machine, 0.78 and
+0.64 as long per simulated microsecond (design failures, entry 44). The start state (`make start-state`)
+is not part of CI.
 
 The sensitivity benches use a 40 ps step: a 4 us run of the first cut at
 ss_cold read 10.24 nA with it against 10.31 nA with 20 ps. Every RF bench
