@@ -28,9 +28,9 @@ from bayrex.measure import MeasureError  # noqa: E402
 F_RF = 900e6
 
 # ---------------------------------------------------------------- ranges
-# step_ps is the pce bench's time step (trapezoidal integration), the
-# coarsest that moves each count's PCE by less than the 0.2-point settling
-# bound against 20 ps. A coarse trapezoidal step detunes the series match:
+# step_ps is the time step (trapezoidal integration) of the pce benches and
+# of the lock benches' PCE runs after LOCK, the coarsest that moves each
+# count's PCE by less than the 0.2-point settling bound against 20 ps. A coarse trapezoidal step detunes the series match:
 # at 100 ps the low range's four stages read 3.126% against 3.479%, and the
 # high range's counts 3 and 2 read 0.38 and 0.42 points low. At 60 ps every
 # count of either range moved by 0.14 points or less (design failures,
@@ -300,9 +300,9 @@ def best_settled(results):
     return best
 
 
-def pce_sweep(name, settings, vdd, windows=3, step_ps=None):
-    """PCE at each of the range's counts, at the range's step unless step_ps is given."""
-    step_ps = settings["step_ps"] if step_ps is None else step_ps
+def pce_sweep(name, settings, vdd, windows=3):
+    """PCE at each of the range's counts, at the range's step."""
+    step_ps = settings["step_ps"]
     results = {}
     for count in settings["counts"]:
         result = results[count] = pce_at(settings, count, vdd, f"{name}{count}", windows, step_ps=step_ps)

@@ -44,9 +44,6 @@ WORST_SCORE = 128
 # 100 ps both ranges locked the same codes with the same timeouts as Gear at
 # 60 ps at tt and ff_hot (design failures, entry 44).
 WHOLE_STEP_PS = {"low": 80, "high": 100}
-# The PCE runs after LOCK: against 20 ps at tt, 60 ps moved each count's
-# single-window PCE by 0.14 points or less, inside the 0.2-point settling bound.
-SWEEP_STEP_PS = 60
 
 # ---------------------------------------------------------------- recorded vectors
 # Every long deck saves only what it writes, to keep the raw data small.
@@ -301,7 +298,8 @@ def lock_bench(range_name):
     print(f"vstart_v = {v_start}")
     folder, log = run_whole("whole", lock_deck(settings, vdd, v_start, 30, WHOLE_STEP_PS[range_name]))
     code = reduce_whole(folder / "whole.txt", log, vdd, settings["counts"])
-    results, best = pce_sweep("pce", settings, vdd, windows=1, step_ps=SWEEP_STEP_PS)
+    # The PCE runs after LOCK run at the range's pce step (harvest.RANGES).
+    results, best = pce_sweep("pce", settings, vdd, windows=1)
     if code not in results:
         raise BenchError(f"locked code {code} is outside the range's counts")
     print(f"pce_ratio = {results[code][0] / results[best][0]:.4f}")

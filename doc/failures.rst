@@ -901,6 +901,10 @@ Against trapezoidal steps of 20 ps (the reference):
 * A coarse trapezoidal step shifts the resonance of a series match. The
   low range's match has a Q near 20, so it loses more there.
 
+Each comparison is of the same single window, run from the same start
+state; the window is not shown settled, so the figures compare the steps
+and are not settled PCE figures.
+
 Cause: Gear's numerical damping of a 900 MHz signal at 18 steps a cycle.
 The whole-circuit runs therefore charged V_RF 7% to 42% more slowly than
 the circuit does. The lock figures of earlier runs, and the gap between the
