@@ -360,7 +360,10 @@ lock in 2000 draws of offset, jitter and clock phase. In the low range at
 array does. It is fitted at one count and one power per range, so the PCE
 sweep away from -10 dBm (low range) and 0 dBm (high range) is an
 extrapolation that has not been compared with the array, and at -15 dBm in
-the low range the model reads 5.09% where the array reads 3.34%.
+the low range the model reads 5.09% where the extracted array read 3.34%
+in run A (3.29% in run D, at 60 ps). The array's windows in the table above
+are from run A, whose lock deck used Gear at 60 ps; run D's trapezoidal
+deck read 70, 54 and 102 half clocks (design failures, entry 44).
 
 .. figure:: bayrex_charge.png
    :width: 90%
@@ -369,7 +372,9 @@ the low range the model reads 5.09% where the array reads 3.34%.
 
 The circuit fault ``tests/cases/fault_discharge_gate_on_vrf.patch`` ties
 the high-range discharge switch's gate to V_RF. The model bench catches
-it: at tt pce_error_pp read 5.25 points (model 7.51%, array 2.26%).
+it: with ``signoff sim`` of the model bench on a patched copy of the tree
+of run C, at tt, pce_error_pp read 5.25 points (model 7.51%, extracted
+array 2.26%), and in run D the fault check caught it.
 
 6. Search logic sign-off
 ========================

@@ -903,7 +903,8 @@ Against trapezoidal steps of 20 ps (the reference):
 
 Each comparison is of the same single window, run from the same start
 state; the window is not shown settled, so the figures compare the steps
-and are not settled PCE figures.
+and are not settled PCE figures. The 20 ps runs read the same six figures
+as the 20 ps runs of entry 42, which checks the reduction and its sign.
 
 Cause: Gear's numerical damping of a 900 MHz signal at 18 steps a cycle.
 The whole-circuit runs therefore charged V_RF 7% to 42% more slowly than

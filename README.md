@@ -88,7 +88,8 @@ The project's own rows are given next.
 | comparator, divider and limiter rows | as in `signoff/bayrex.toml` | unchanged blocks, met at every corner (comparator_match 32.9 ns at ss_cold, limiter_clamp_high 1.939 V at ss_cold); at the crossings all but three met | met |
 
 The pce benches print the input of the array's schematic beside the
-extracted one, from one window ending at 900 ns at the best count, which
+extracted one (CI run of 7e55063), from one window ending at 900 ns at the
+best count, which
 is not shown settled (the single-window PCE still moved by up to 0.06
 points per 100 ns at tt). In the
 low range (four stages, -15 dBm) the schematic shows C_in = 0.32 pF and
