@@ -141,8 +141,11 @@ A trial scores worst (128 half clocks) under the limits below.
 ------------------------
 
 The shunt limiter runs from V_RF on its own bias, independent of EN. With
-0 dBm in the high range, EN low and only C_store on V_RF, it holds the peak
-of V_RF at 1.73 V (limiter_peak, at most 1.98 V, section 4). VMAX is the
+0 dBm in the high range, EN low and only C_store on V_RF, a V_RF rising from
+below passes the clamp level before the limiter acts, because its enable
+detector answers late. The vmax run (limiter_peak, at most 1.98 V, section 4)
+starts V_RF at 1.5 V and ends at 3 us, before the peak at tt and ss_cold, so
+it does not show the peak at those corners. VMAX is the
 higher of VDD and V_RF, from two cross-coupled pfets, and supplies the
 n-wells, the park lines and the tap-gate drivers.
 
@@ -178,9 +181,9 @@ other blocks as schematics), the schematic or the model, and which run made it.
    * - pce_high
      - high range, 0 dBm into 5.1 kohm and 1 nF, best count
      - at least 25%
-     - 21.10% at ff_hot, 25.91% at ss_cold, 29.56% at tt (one stage)
+     - 21.10% at ff_hot, 25.91% at ss_cold (not settled), 29.56% at tt (one stage)
      - extracted, D
-     - missed at ff_hot
+     - missed at ff_hot, and fails at typical process, 70 C and 1.62 V
    * - leakage
      - RF off, V_RF held at 1.2 V, ff_hot
      - at most 100 nA
@@ -232,15 +235,15 @@ other blocks as schematics), the schematic or the model, and which run made it.
    * - limiter_peak
      - high range, 0 dBm, EN low, only C_store
      - at most 1.98 V
-     - 1.728 V at ss_cold, 1.728 V at tt, 1.702 V at ff_hot
+     - 1.702 V at ff_hot; at ss_cold and tt 1.728 V is the end of a run with V_RF still rising, not a peak
      - extracted, D
-     - met
+     - met at ff_hot, not shown at tt and ss_cold
    * - model_agreement
      - model against the array, -10 dBm, low range
      - at most 3 points
      - 0.98 points at tt, 0.36 at ss_cold, 2.25 at ff_hot (single window, not shown settled)
      - model and extracted, D
-     - met
+     - met at tt and ss_cold; not shown at ff_hot, where the single window is unsettled and the settled error is larger, at the limit
    * - logic_bench
      - cocotb bench around the model
      - 0 failures
@@ -311,7 +314,8 @@ two PCE figures. The fit of both ranges that the logic bench reads is
 
 The model's figures at each corner are given below (run C). The single
 transistor window is not shown settled, and V_RF fell through every run, so
-the settled error is somewhat larger than printed.
+the settled error is larger than printed. At ff_hot it lies at the limit, so
+agreement within 3 points is not shown there.
 
 .. list-table::
    :header-rows: 1

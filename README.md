@@ -52,7 +52,7 @@ in `signoff/pending`; faults 3 of 4 caught).
 |---|---|---|---|
 | sensitivity | at least 10 nA | -120.6 nA extrapolated at ss_cold (windows +26, -12, -40 nA) and -78.7 nA at tt (+332, +77, -20 nA), both still falling; 902 nA at ff_hot | pending |
 | pce_low | at least 12% | ss_cold not settled (five stages' windows 0.301%, 0.290%, 0.280%; four stages' last window 0.549%); 3.29% at tt, 7.72% at ff_hot, four stages | pending |
-| pce_high | at least 25% | 21.10% (ff_hot, one stage); 29.56% at tt, 25.91% at ss_cold | pending |
+| pce_high | at least 25% | 21.10% (ff_hot, one stage); 29.56% at tt, 25.91% at ss_cold (not settled) | pending: missed at ff_hot, and fails at typical process, 70 C and 1.62 V |
 | leakage | at most 100 nA, ff_hot | 2770 nA (count 1) | pending |
 | array_leakage | at most 100 nA, ff_hot | 3055 nA (count 1), array alone | pending |
 | lock_low | ratio at least 0.90 | 0.238 (ss_cold); 0.529 at tt, 0.708 at ff_hot; count 6 locked blind at every corner, every trial timed out | pending |
@@ -62,8 +62,8 @@ in `signoff/pending`; faults 3 of 4 caught).
 | search_time | at most 20 us, tt | 15.74 us | met |
 | control_current | at most 1.5 uA, tt | 1.27 uA | met |
 | bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us at tt | met |
-| limiter_peak | at most 1.98 V | 1.728 V (ss_cold), 1.728 V at tt, 1.702 V at ff_hot | met |
-| model_agreement | at most 3 pp | model against the extracted array: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met |
+| limiter_peak | at most 1.98 V | 1.702 V at ff_hot; at ss_cold and tt 1.728 V is the end of a run with V_RF still rising, not a peak | met at ff_hot, not shown at tt and ss_cold |
+| model_agreement | at most 3 pp | model against the extracted array: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met at tt and ss_cold; not shown at ff_hot, where the single window is unsettled and the settled error is larger, at the limit |
 | logic_bench | 0 failures | RTL around the model: 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
 | logic_reset | 0 unknown outputs | RTL: 0 | met |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, no violations | routed logic: setup 1.419 ns (slow), hold 0.101 ns (fast), 0 violations after detailed routing | met |
