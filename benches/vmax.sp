@@ -11,8 +11,8 @@ Vdd     vdd    0      {vdd}
 .include $ROOT/benches/analog_static.inc
 
 Cstore  vrf    0      1n
-* started below the clamp; at tt and ss_cold V_RF still rises at 3 us, so
-* vrf_peak_v there is its end value, not the peak
+* started below the clamp; at every corner V_RF still rises at 3 us, so
+* vrf_peak_v is its end value, not the peak
 .ic v(vrf)=1.5 v(xana.xarray.out1)=0.5 v(xana.xarray.out2)=1.0 v(xana.xarray.out3)=1.5
 
 .control

@@ -144,10 +144,11 @@ The shunt limiter runs from V_RF on its own bias, independent of EN. With
 0 dBm in the high range, EN low and only C_store on V_RF, a V_RF rising from
 below passes the clamp level before the limiter acts, because its enable
 detector answers late. The vmax run (limiter_peak, at most 1.98 V, section 4)
-starts V_RF at 1.5 V and ends at 3 us, before the peak at tt and ss_cold, so
-it does not show the peak at those corners. VMAX is the
-higher of VDD and V_RF, from two cross-coupled pfets, and supplies the
-n-wells, the park lines and the tap-gate drivers.
+starts V_RF at 1.5 V and ends at 3 us, before the peak, so it does not show
+the peak at any corner. In the CI run of commit 8132a89 the highest V_RF of
+each corner's run fell at its last step. VMAX is the higher of VDD and V_RF,
+from two cross-coupled pfets, and supplies the n-wells, the park lines and
+the tap-gate drivers.
 
 4. Electrical characteristics
 =============================
@@ -235,9 +236,9 @@ other blocks as schematics), the schematic or the model, and which run made it.
    * - limiter_peak
      - high range, 0 dBm, EN low, only C_store
      - at most 1.98 V
-     - 1.702 V at ff_hot; at ss_cold and tt 1.728 V is the end of a run with V_RF still rising, not a peak
+     - 1.728 V at ss_cold and tt, 1.702 V at ff_hot, each the end of a run with V_RF still rising, not a peak
      - extracted, D
-     - met at ff_hot, not shown at tt and ss_cold
+     - not shown
    * - model_agreement
      - model against the array, -10 dBm, low range
      - at most 3 points

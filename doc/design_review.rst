@@ -366,9 +366,9 @@ DR-15 names stay pending until the whole specification is built.
        every count moves by 0.14 points or less (design failures, entry 44).
      - lock_low and lock_high at every corner and in the mismatch samples
    * - DR-22
-     - The documents claimed a limiter peak at tt and ss_cold, a settled
-       pce_high at ss_cold, pce_high missed only at ff_hot, and
-       model_agreement met at ff_hot.
+     - The documents claimed a limiter peak, a settled pce_high at
+       ss_cold, pce_high missed only at ff_hot, and model_agreement met at
+       ff_hot.
      - moderate
      - Each is marked not shown, not settled or failed, in words.
      - datasheet section 4

@@ -62,7 +62,7 @@ in `signoff/pending`; faults 3 of 4 caught).
 | search_time | at most 20 us, tt | 15.74 us | met |
 | control_current | at most 1.5 uA, tt | 1.27 uA | met |
 | bias_startup | at most 2 us | 0.80 us (ss_cold); 0.56 us at tt | met |
-| limiter_peak | at most 1.98 V | 1.702 V at ff_hot; at ss_cold and tt 1.728 V is the end of a run with V_RF still rising, not a peak | met at ff_hot, not shown at tt and ss_cold |
+| limiter_peak | at most 1.98 V | 1.728 V at ss_cold and tt, 1.702 V at ff_hot, each the end of a run with V_RF still rising, not a peak (the run's highest V_RF fell at its last step at every corner in the CI run of commit 8132a89) | not shown |
 | model_agreement | at most 3 pp | model against the extracted array: 2.252 pp (ff_hot, six stages); 0.983 pp at tt (five), 0.356 pp at ss_cold (four); the array's single window is not shown settled (`doc/model.rst`) | met at tt and ss_cold; not shown at ff_hot, where the single window is unsettled and the settled error is larger, at the limit |
 | logic_bench | 0 failures | RTL around the model: 0 in 285 checks; the low-range tie case's two checks are a listed miss (design failures, entry 43) | met |
 | logic_reset | 0 unknown outputs | RTL: 0 | met |
