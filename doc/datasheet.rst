@@ -145,8 +145,8 @@ The shunt limiter runs from V_RF on its own bias, independent of EN. With
 below passes the clamp level before the limiter acts, because its enable
 detector answers late. The vmax run (limiter_peak, at most 1.98 V, section 4)
 starts V_RF at 1.5 V and ends at 3 us, before the peak, so it does not show
-the peak at any corner. In the CI run of commit 8132a89 the highest V_RF of
-each corner's run fell at its last step. VMAX is the higher of VDD and V_RF,
+the peak at any corner. In run E the highest V_RF of each corner's run fell
+at its last step. VMAX is the higher of VDD and V_RF,
 from two cross-coupled pfets, and supplies the n-wells, the park lines and
 the tap-gate drivers.
 
@@ -182,8 +182,8 @@ other blocks as schematics), the schematic or the model, and which run made it.
    * - pce_high
      - high range, 0 dBm into 5.1 kohm and 1 nF, best count
      - at least 25%
-     - 21.10% at ff_hot, 25.91% at ss_cold (not settled), 29.56% at tt (one stage)
-     - extracted, D
+     - 21.10% at ff_hot, 25.91% at ss_cold (not settled), 29.56% at tt (one stage); at tt, 1.62 V and 70 C the last window reads 24.59% (not settled)
+     - extracted, D and F
      - missed at ff_hot, and fails at typical process, 70 C and 1.62 V
    * - leakage
      - RF off, V_RF held at 1.2 V, ff_hot
@@ -237,7 +237,7 @@ other blocks as schematics), the schematic or the model, and which run made it.
      - high range, 0 dBm, EN low, only C_store
      - at most 1.98 V
      - 1.728 V at ss_cold and tt, 1.702 V at ff_hot, each the end of a run with V_RF still rising, not a peak
-     - extracted, D
+     - extracted, D and E
      - not shown
    * - model_agreement
      - model against the array, -10 dBm, low range
@@ -291,6 +291,14 @@ The runs named in the table are these.
    * - C
      - ``signoff sim`` of one bench at one corner on the tree of commit 0a3b8d0,
        whose model, logic and flow benches are those of run D
+   * - E
+     - ``.ci/run`` on a clean clone of commit 8132a89, 2026-12-22 from 23:09 to
+       23:52 UTC, exit 0; SIGNOFF OPEN on both configurations, with the figures
+       of run D
+   * - F
+     - ``signoff sim`` of pce_high at tt with VDD at 1.62 V and 70 C
+       (``--at vdd=1.62 --at temp=70``) on the tree of commit 7313ca3; count 1
+       read 26.05% extrapolated with a settle gap of 1.46 points against 0.2
 
 The lock rows are judged on the extracted array, which the specification
 allows on the schematic. On the drawn array the low range settles V_RF near

@@ -52,7 +52,7 @@ in `signoff/pending`; faults 3 of 4 caught).
 |---|---|---|---|
 | sensitivity | at least 10 nA | -120.6 nA extrapolated at ss_cold (windows +26, -12, -40 nA) and -78.7 nA at tt (+332, +77, -20 nA), both still falling; 902 nA at ff_hot | pending |
 | pce_low | at least 12% | ss_cold not settled (five stages' windows 0.301%, 0.290%, 0.280%; four stages' last window 0.549%); 3.29% at tt, 7.72% at ff_hot, four stages | pending |
-| pce_high | at least 25% | 21.10% (ff_hot, one stage); 29.56% at tt, 25.91% at ss_cold (not settled) | pending: missed at ff_hot, and fails at typical process, 70 C and 1.62 V |
+| pce_high | at least 25% | 21.10% (ff_hot, one stage); 29.56% at tt, 25.91% at ss_cold (not settled); at tt, 1.62 V and 70 C the last window reads 24.59%, not settled (`signoff sim` on commit 7313ca3) | pending: missed at ff_hot, and fails at typical process, 70 C and 1.62 V |
 | leakage | at most 100 nA, ff_hot | 2770 nA (count 1) | pending |
 | array_leakage | at most 100 nA, ff_hot | 3055 nA (count 1), array alone | pending |
 | lock_low | ratio at least 0.90 | 0.238 (ss_cold); 0.529 at tt, 0.708 at ff_hot; count 6 locked blind at every corner, every trial timed out | pending |
